@@ -1,0 +1,35 @@
+Copsa read of a 35 mV bitline differential in both polarities
+.include $ROOT/benches/fixtures/sense.spice
+.control
+save vdd q xcore.outp xcore.outn
+let half = 0
+let errors = 0
+let preamp_mv = 1e3
+let sign = 0
+let vdv = 0
+let wrong = 0
+op
+let half = v(vdd)/2
+
+foreach polarity 1 -1
+  let sign = $polarity
+  let vdv = 0.035*sign
+  alterparam vd = $&vdv
+  reset
+  tran 50p 6n
+  let qv = -1
+  meas tran qv find v(q) at=5.95n
+  let out = sign*(v(xcore.outp) - v(xcore.outn))
+  let outv = -1
+  meas tran outv find out at=4.7n
+  let wrong = (qv gt half) ne (sign gt 0)
+  let errors = errors + wrong
+  if 1000*outv lt preamp_mv
+    let preamp_mv = 1000*outv
+  end
+end
+
+echo "errors = $&errors"
+echo "preamp_mv = $&preamp_mv"
+.endc
+.end

@@ -1,0 +1,21 @@
+.subckt copsa_preamp bl blb outp outn eq nbias vdd vss
+* input pair, thick oxide: W*L = 40 um2 for 1.8 mV pair sigma, W/L = 40 keeps it near weak inversion
+* for gm, and its larger Vgs leaves the loads room at sf and -40 C; four fingers, so drains are shared
+xin1 outn bl tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
+xin2 outp blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
+
+* diode loads, low threshold: W/L = 16 holds Vsg near 0.75 V at sf and -40 C
+xdn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cross-coupled pair, K = 0.75 of the diodes: gain near 8, loop gain K^2 below one
+xxn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* tail, 7.5 times the bias diode: 75 uA at iref = 10 uA
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* output equaliser while clk is low: native NMOS, since a PMOS switch is off at a 0.8 V common mode
+* and a low-threshold one is nearly off at 1.2 V with its back bias
+xeq outp eq outn vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends copsa_preamp

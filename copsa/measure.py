@@ -1,0 +1,210 @@
+import sys
+
+import numpy as np
+
+# q is sampled this long before the next clk rise, after the decision and before the next read
+SAMPLE_LEAD = 0.1e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Table:
+    def __init__(self, path, names, data):
+        self.path = path
+        self.columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+    def __getitem__(self, name):
+        name = name.lower()
+        for key in (name, f"v({name})"):
+            if key in self.columns:
+                return self.columns[key]
+        raise MeasureError(f"{self.path}: no column {name}")
+
+    def level(self, name):
+        return self[name] - self["vdd"] / 2
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    if not lines or not lines[0].split():
+        raise MeasureError(f"{path}: no header line")
+    names = lines[0].split()
+    if len(set(name.lower() for name in names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise MeasureError(f"{path}: empty table")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    table = Table(path, names, data)
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
+
+
+def crossings(time, signal, direction):
+    high = signal >= 0
+    if direction > 0:
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    before, after = signal[index], signal[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def clk_cycles(table):
+    rises = crossings(table["time"], table.level("clk"), +1)
+    if len(rises) < 2:
+        raise MeasureError(f"{table.path}: fewer than two clk rising edges")
+    return rises[:-1], rises[1:]
+
+
+def measure_reads(table):
+    time = table["time"]
+    q, expect, check = table.level("q"), table.level("expect"), table.level("check")
+    starts, ends = clk_cycles(table)
+
+    samples = ends - SAMPLE_LEAD
+    q_sample = np.interp(samples, time, q)
+    wrong = (q_sample >= 0) != (np.interp(samples, time, expect) >= 0)
+    judged = np.interp(samples, time, check) >= 0
+    if not judged.any():
+        raise MeasureError(f"{table.path}: no judged reads")
+
+    return {
+        "errors": int(np.sum(wrong & judged)),
+        "reads": int(np.sum(judged)),
+        "margin_v": float(np.min(np.abs(q_sample[judged]))),
+    }
+
+
+def measure_wakeup_file(table):
+    time, vdd, clk = table["time"], table["vdd"], table.level("clk")
+    pd, ready = table.level("pd"), table.level("ready")
+    q, expect = table.level("q"), table.level("expect")
+    nbias, bl, blb = table["nbias"], table["bl"], table["blb"]
+
+    # release and ready
+    releases = crossings(time, pd, -1)
+    if pd[0] < 0 or len(releases) != 1:
+        raise MeasureError(f"{table.path}: pd does not start high and fall once")
+    release = releases[0]
+    readies = crossings(time, ready, +1)
+    readies = readies[readies > release]
+    if not len(readies):
+        raise MeasureError(f"{table.path}: ready never rises after the release")
+    ready_time = readies[0]
+
+    # reads after the release
+    starts, ends = clk_cycles(table)
+    after_release = starts > release
+    starts, ends = starts[after_release], ends[after_release]
+    samples = ends - SAMPLE_LEAD
+    ones = np.interp(samples, time, expect) >= 0
+    wrong = (np.interp(samples, time, q) >= 0) != ones
+
+    # first read of a 1 after the last wrong one
+    last_wrong = np.flatnonzero(wrong)[-1] if wrong.any() else -1
+    settled = np.flatnonzero(ones & (np.arange(len(starts)) > last_wrong))
+    if not len(settled):
+        raise MeasureError(f"{table.path}: no correct read of a 1 with every later read correct")
+    first = settled[0]
+
+    # the last rise in the cycle is the decision, so a glitch ahead of it does not shorten the wake-up
+    q_rises = crossings(time, q, +1)
+    q_rises = q_rises[(q_rises > starts[first]) & (q_rises < ends[first])]
+    if not len(q_rises):
+        raise MeasureError(
+            f"{table.path}: q does not rise in the read cycle from {starts[first] * 1e9:.3f} ns"
+        )
+
+    # state at ready
+    final = nbias[-1]
+    if final <= 0:
+        raise MeasureError(f"{table.path}: nbias ends at {final:g} V")
+    nbias_ready = np.interp(ready_time, time, nbias)
+    vdd_ready = np.interp(ready_time, time, vdd)
+    bitline_error = max(abs(vdd_ready - np.interp(ready_time, time, line)) for line in (bl, blb))
+
+    # clk phase at ready
+    clk_rises = crossings(time, clk, +1)
+    clk_falls = crossings(time, clk, -1)
+    last_rise = clk_rises[clk_rises <= ready_time].max(initial=-np.inf)
+    last_fall = clk_falls[clk_falls <= ready_time].max(initial=-np.inf)
+    after_falling = last_fall > last_rise
+
+    return {
+        "wakeup_ns": float((q_rises[-1] - release) * 1e9),
+        "errors_after_ready": int(np.sum(wrong & (starts > ready_time))),
+        "nbias_error_pct": float(abs(nbias_ready - final) / final * 100),
+        "bitline_error_mv": float(bitline_error * 1e3),
+        "ready_after_falling": int(after_falling),
+    }
+
+
+def reads(paths):
+    results = [measure_reads(load(path)) for path in paths]
+    return {
+        "errors": sum(result["errors"] for result in results),
+        "reads": sum(result["reads"] for result in results),
+        "margin_v": min(result["margin_v"] for result in results),
+    }
+
+
+WAKEUP_WORST = {
+    "wakeup_ns": max,
+    "errors_after_ready": max,
+    "nbias_error_pct": max,
+    "bitline_error_mv": max,
+    "ready_after_falling": min,
+}
+
+
+def wakeup(paths):
+    results = [measure_wakeup_file(load(path)) for path in paths]
+    return {name: worst(result[name] for result in results) for name, worst in WAKEUP_WORST.items()}
+
+
+KINDS = {"reads": reads, "wakeup": wakeup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2 or argv[0] not in KINDS:
+        print(f"usage: python3 -m copsa.measure {{{'|'.join(KINDS)}}} FILE [FILE ...]", file=sys.stderr)
+        return 2
+
+    kind, paths = argv[0], argv[1:]
+    try:
+        figures = KINDS[kind](paths)
+    except MeasureError as error:
+        print(f"copsa.measure {kind}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,38 +1,22 @@
-Copsa preamplifier trip points from dc sweeps up and down
+Copsa preamplifier trip points from a slow sweep up and down
 .include $ROOT/benches/fixtures/sense.spice
 .control
-save vdd xcore.outp xcore.outn
-let vddv = 0
-let trip_up_mv = 0
-let trip_down_mv = 0
-let start = 0
-op
-let vddv = v(vdd)
-alterparam clk0 = $&vddv
+* 40 mV in 2 us each way. The input network and the preamplifier lag the ramp by about 1.4 ns,
+* which moves each trip point by about 0.03 mV in the direction of the sweep.
+* The latch stays in reset as the preamplifier's load.
+save vdd vdiff#branch xcore.outp xcore.outn dbl sbl
+alterparam span = 0.02
+alterparam saeon = 0
 reset
-
-* sweeps in 0.25 mV steps, each point starting from the last, so a latching preamplifier keeps its
-* branch up to its fold; then 0.02 mV steps across the step that holds the crossing, in the same direction
-dc vdiff -0.02 0.02 2.5e-4
+tran 1n 4.1u 0 2n
 let out = v(xcore.outp) - v(xcore.outn)
-meas dc coarse when out=0 cross=1
-let start = coarse - 2.5e-4
-let stop = coarse + 2.5e-4
-dc vdiff $&start $&stop 2e-5
-let out = v(xcore.outp) - v(xcore.outn)
-meas dc fine when out=0 cross=1
-let trip_up_mv = 1000*fine
-
-dc vdiff 0.02 -0.02 -2.5e-4
-let out = v(xcore.outp) - v(xcore.outn)
-meas dc coarse when out=0 cross=1
-let start = coarse + 2.5e-4
-let stop = coarse - 2.5e-4
-dc vdiff $&start $&stop -2e-5
-let out = v(xcore.outp) - v(xcore.outn)
-meas dc fine when out=0 cross=1
-let trip_down_mv = 1000*fine
-
+let input = v(dbl) - v(sbl)
+meas tran t_up when out=0 rise=1 td=0.1u
+meas tran t_down when out=0 fall=1 td=2.1u
+meas tran up find input at=t_up
+meas tran down find input at=t_down
+let trip_up_mv = 1000*up
+let trip_down_mv = 1000*down
 let hysteresis_mv = abs(trip_up_mv - trip_down_mv)
 echo "trip_up_mv = $&trip_up_mv"
 echo "trip_down_mv = $&trip_down_mv"

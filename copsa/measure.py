@@ -143,8 +143,16 @@ def measure_wakeup_file(table):
     if final <= 0:
         raise MeasureError(f"{table.path}: nbias ends at {final:g} V")
     nbias_ready = np.interp(ready_time, time, nbias)
-    vdd_ready = np.interp(ready_time, time, vdd)
-    bitline_error = max(abs(vdd_ready - np.interp(ready_time, time, line)) for line in (bl, blb))
+
+    # bitlines when ready rises, while the precharge that follows that clk fall is still at work,
+    # and when the first read that ready allows begins, at the end of that precharge
+    def bitline_error(when):
+        supply = np.interp(when, time, vdd)
+        return max(abs(supply - np.interp(when, time, line)) for line in (bl, blb))
+
+    first_read = starts[starts > ready_time]
+    if not len(first_read):
+        raise MeasureError(f"{table.path}: no read begins after ready rises")
 
     # clk phase at ready
     clk_rises = crossings(time, clk, +1)
@@ -157,7 +165,8 @@ def measure_wakeup_file(table):
         "wakeup_ns": float((q_rises[-1] - release) * 1e9),
         "errors_after_ready": int(np.sum(wrong & (starts > ready_time))),
         "nbias_error_pct": float(abs(nbias_ready - final) / final * 100),
-        "bitline_error_mv": float(bitline_error * 1e3),
+        "bitline_error_mv": float(bitline_error(first_read[0]) * 1e3),
+        "bitline_at_ready_mv": float(bitline_error(ready_time) * 1e3),
         "ready_after_falling": int(after_falling),
     }
 
@@ -176,6 +185,7 @@ WAKEUP_WORST = {
     "errors_after_ready": max,
     "nbias_error_pct": max,
     "bitline_error_mv": max,
+    "bitline_at_ready_mv": max,
     "ready_after_falling": min,
 }
 

@@ -62,7 +62,8 @@ def reads_table(path, expected, q_levels, check, vdd=1.62, drop=()):
     return write_table(path, signals, rises[-1] + 5 * NS, drop)
 
 
-def wakeup_table(path, release, ready, q_levels, nbias_ready, bl_ready, blb_ready, vdd=1.8, drop=()):
+def wakeup_table(path, release, ready, q_levels, nbias_ready, bl_ready, blb_ready, bl_read, blb_read,
+                 vdd=1.8, drop=()):
     rises = clock_rises(len(q_levels) + 1)
     end = rises[-1] + 5 * NS
     settle = 2 * NS
@@ -70,9 +71,15 @@ def wakeup_table(path, release, ready, q_levels, nbias_ready, bl_ready, blb_read
         ready, ready_points = end - settle, [(0.0, 0.0)]
     else:
         ready_points = steps(0.0, [(ready, vdd)])
+    first_read = rises[rises > ready][0] if np.any(rises > ready) else end
 
     def around_ready(value, final):
         return [(0.0, 0.0), (release, 0.0), (ready - settle, value), (ready + settle, value), (end, final)]
+
+    # the bitlines hold one value at ready and another at the first read after it
+    def bitline(at_ready, at_read):
+        return [(0.0, 0.0), (release, 0.0), (ready - NS / 2, at_ready), (ready + NS / 2, at_ready),
+                (first_read - NS / 2, at_read), (first_read + NS / 2, at_read), (end, vdd)]
 
     signals = {
         "vdd": [(0.0, vdd)],
@@ -82,8 +89,8 @@ def wakeup_table(path, release, ready, q_levels, nbias_ready, bl_ready, blb_read
         "expect": steps(0.0, [(rise + 5.5 * NS, (k % 2) * vdd) for k, rise in enumerate(rises[:-1])]),
         "ready": ready_points,
         "nbias": around_ready(nbias_ready, 0.6),
-        "bl": around_ready(bl_ready, vdd),
-        "blb": around_ready(blb_ready, vdd),
+        "bl": bitline(bl_ready, bl_read),
+        "blb": bitline(blb_ready, blb_read),
     }
     return write_table(path, signals, end, drop)
 
@@ -100,7 +107,8 @@ def wakeup_q(ready, vdd=1.8, cycles=15, wrong=()):
 # release just after a clk rise, late ready in a low clk phase, worst wake-up and nbias
 def wakeup_late(path, **changes):
     settings = dict(release=22.3 * NS, ready=98 * NS, q_levels=wakeup_q(98 * NS),
-                    nbias_ready=0.612, bl_ready=1.8 - 0.004, blb_ready=1.8 - 0.003)
+                    nbias_ready=0.612, bl_ready=1.8 - 0.004, blb_ready=1.8 - 0.003,
+                    bl_read=1.8 - 0.009, blb_read=1.8 - 0.001)
     settings.update(changes)
     return wakeup_table(path, **settings)
 
@@ -108,17 +116,18 @@ def wakeup_late(path, **changes):
 # release just before a clk rise, ready in a high clk phase, a wrong read after ready
 def wakeup_early(path, **changes):
     settings = dict(release=21.7 * NS, ready=53 * NS, q_levels=wakeup_q(53 * NS, wrong=(7,)),
-                    nbias_ready=0.597, bl_ready=1.8 - 0.006, blb_ready=1.8 + 0.015)
+                    nbias_ready=0.597, bl_ready=1.8 - 0.006, blb_ready=1.8 + 0.015,
+                    bl_read=1.8 - 0.002, blb_read=1.8 + 0.007)
     settings.update(changes)
     return wakeup_table(path, **settings)
 
 
 LATE = {"wakeup_ns": 116.5 - 22.3, "errors_after_ready": 0, "nbias_error_pct": 2.0,
-        "bitline_error_mv": 4.0, "ready_after_falling": 1}
+        "bitline_error_mv": 9.0, "bitline_at_ready_mv": 4.0, "ready_after_falling": 1}
 EARLY = {"wakeup_ns": 96.5 - 21.7, "errors_after_ready": 1, "nbias_error_pct": 0.5,
-         "bitline_error_mv": 15.0, "ready_after_falling": 0}
+         "bitline_error_mv": 7.0, "bitline_at_ready_mv": 15.0, "ready_after_falling": 0}
 WORST = {"wakeup_ns": LATE["wakeup_ns"], "errors_after_ready": 1, "nbias_error_pct": 2.0,
-         "bitline_error_mv": 15.0, "ready_after_falling": 0}
+         "bitline_error_mv": 9.0, "bitline_at_ready_mv": 15.0, "ready_after_falling": 0}
 
 
 def assert_figures(figures, expected):

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by readings that worked concrete cases
+through it and recomputed its budgets. A second reading of the plan added S1 to S3. Each finding
+below is part of the design, and the last column names the bench or row that covers it. A row
+marked pending in that column is listed in ``signoff/pending`` and is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ff, 1.98 V, 125 C, pd high with clk running: flip-flop clock pins and a stock clock gate
+       draw 6 to 8 uA against 2 uA.
+     - Blocker
+     - One NAND2 blocks clk with the raw pd ahead of every flip-flop and buffer, and the
+       flip-flops are held in reset by pd.
+     - powerdown bench, clk and sae toggling at 100 MHz (``powerdown_current``)
+   * - R2
+     - fs, 1.98 V, 125 C: the preamplifier time constant leaves a gain of 3 to 4 at a 3.0 ns
+       strobe, and the offset sigma reaches 4.8 to 5.8 mV.
+     - Blocker
+     - Strobe at 3.7 ns, DC gain near 8, latch sigma near 5.5 mV, the gain at t_sae printed at
+       every corner. The budget at each corner is pending.
+     - gain bench (``gain_tsae_vv``), ``offset_sigma``; ``offset_budget`` pending
+   * - R3
+     - sf, 1.62 V, -40 C: a PMOS output equaliser never turns on at a 0.8 V common mode.
+     - Serious
+     - Native NMOS equaliser (nfet_03v3_nvt) driven while clk is low. A low-threshold NMOS was
+       tried first and measured 317 kOhm at tt, because its back bias at a 1.2 V common mode
+       holds it near threshold.
+     - gain bench prints ``eq_kohm`` at every corner; ``read_pattern_all_corners``
+   * - R4
+     - After a long power-down the bitlines sit near 0 V, and a wordline raised at the first clk
+       writes the selected cell.
+     - Serious
+     - Wordlines held low while ready is low (a port rule, obeyed by the column's drivers), and
+       ready only after a full precharge phase.
+     - wakeup bench from bitlines and nbias at 0 V, both release phases, 16 cells read back
+       (``wakeup``, ``wakeup_bitlines_settled``)
+   * - R5
+     - A sound preamplifier prints a hysteresis of about 0 mV for every sample.
+     - Serious
+     - Both trip points printed beside the gap, and ``hysteresis_mv`` listed as printed.
+     - hysteresis bench, planted fault of a cross-coupled pair wider than the diode loads
+   * - R6
+     - ss, 1.62 V, -40 C with iref absent or late: an open-loop count raises ready while the tail
+       is off.
+     - Serious
+     - copsa_bias raises bias_ok once its diode carries a set part of the nominal current, and the
+       synchroniser starts only after bias_ok.
+     - wakeup bench (``wakeup_nbias_at_ready``); the sequencer bench with a late or absent bias_ok
+       is pending
+   * - R7
+     - tt, pd rising 1 ns after clk: sae fires on an unbiased preamplifier and q changes with
+       ready high.
+     - Minor
+     - pd clears ready, asserts force and blocks sae_g asynchronously. Only the release is
+       synchronised.
+     - stand-in sequencer by construction; the sequencer bench case of pd entry mid-read is
+       pending
+   * - R8
+     - A whole signoff run was counted at 12 s of model loading a run, which alone fills 30 min.
+     - Serious, partly refuted
+     - Offset bisection inside one ngspice run, trip points from one transient, gain from .op and
+       .ac. Each bench's CPU time is recorded.
+     - README, CPU time per bench and the whole CI time
+   * - R9
+     - sf, 1.62 V, -40 C at the real currents: the input pair keeps about 0.1 V of headroom, not
+       0.2 V.
+     - Minor
+     - Low-threshold loads at W/L = 16. The margin is printed at every corner and sample.
+     - gain bench (``vds_margin_v``), row ``preamp_headroom``
+   * - S1
+     - A differential stepped in at clk rise reaches 77% of its response by t_sae, while a real
+       bitline ramps and reaches about 49%, so the stepped offset reads low by about 1.6 times.
+     - Serious
+     - The offset, read35 and delay benches ramp the differential over the wordline window
+       (0.2 ns to 3.5 ns after clk rise), and the gain at t_sae is taken from the same ramp.
+     - ``offset_sigma``, ``read_35mv``, ``sense_delay``, gain bench (``gain_tsae_vv``)
+   * - S2
+     - The wake-up bench passed when reads were wrong after ready had risen, and did not check the
+       bias or the bitlines at ready.
+     - Serious
+     - The bench counts every wrong read once ready is high, and prints nbias at ready and the
+       bitlines when the first read that ready allows begins, each held by its own row at every
+       corner. The bitlines are also printed at ready itself (``bitline_at_ready_mv``), where the
+       precharge that follows that clk fall has only just begun: at fs they are 6.4 mV low there,
+       which is the droop of a high phase with no wordline, restored before the read.
+     - ``wakeup_reads_after_ready``, ``wakeup_nbias_at_ready``, ``wakeup_bitlines_settled``
+   * - S3
+     - A sequencer on rising clk edges raises ready about 1 ns into a high phase, which cuts the
+       first enabled wordline pulse short.
+     - Serious
+     - ready rises only after a falling clk edge, with sae low. The stand-in's flip-flops run on
+       the inverted clock. The SystemVerilog sequencer must keep this rule.
+     - ``wakeup_ready_after_falling_edge`` for both release phases; the sequencer bench is pending

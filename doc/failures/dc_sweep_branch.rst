@@ -1,0 +1,16 @@
+DC sweeps did not keep a latching preamplifier on its branch
+============================================================
+
+The hysteresis bench first found the trip points with .dc sweeps up and down. With the planted
+fault (cross-coupled pair wider than the diode loads) the sweeps run through signoff reported the
+same trip point, 4.96 mV, in both directions, so the fault showed no hysteresis. The same deck run
+by hand gave the expected -4.84 mV on the way down, and the refining sweep, which starts with a
+fresh operating point inside the hysteresis band, often found no crossing at all.
+
+Cause: on a bistable circuit the branch that each .dc point converges to depends on the solver's
+starting guess, which is not a property of the circuit.
+
+Fix: the trip points come from one transient in which the differential ramps slowly up and then
+down (40 mV in 2 us each way). The circuit's own state carries the branch, so a latching
+preamplifier shows its folds (11.6 mV apart with the fault) and a sound one shows only the ramp's
+lag (about 0.03 mV each way).

@@ -1,0 +1,13 @@
+Preamplifier output equaliser nearly off
+========================================
+
+The first cut used a low-threshold NMOS (nfet_01v8_lvt, W = 1 um, L = 0.15 um) as the output
+equaliser. The gain bench measured 317 kOhm across it at tt, 1.8 V, 27 C.
+
+Cause: the preamplifier outputs sit near 1.2 V at tt and near 1.6 V at ff and fs, 1.98 V. With its
+body on vss, the device sees 1.2 V or more of back bias, which lifts its threshold to about the
+0.6 V of gate drive that is left.
+
+Fix: a native device (nfet_03v3_nvt, W = 2 um, L = 0.5 um). The gain bench now reads 0.76 to
+3.4 kOhm over the five corners. With its gate at 0 V and both terminals above 1 V, the device is
+still well off during evaluation.

@@ -91,7 +91,7 @@ marked pending in that column is listed in ``signoff/pending`` and is not covere
      - The bench counts every wrong read once ready is high, and prints nbias at ready and the
        bitlines when the first read that ready allows begins, each held by its own row at every
        corner. The bitlines are also printed at ready itself (``bitline_at_ready_mv``), where the
-       precharge that follows that clk fall has only just begun: at fs they are 6.4 mV low there,
+       precharge that follows that clk fall has only just begun: at fs they are 6.5 mV low there in the whole run of commit 9407771,
        which is the droop of a high phase with no wordline, restored before the read.
      - ``wakeup_reads_after_ready``, ``wakeup_nbias_at_ready``, ``wakeup_bitlines_settled``
    * - S3

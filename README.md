@@ -48,12 +48,45 @@ first read that it allows has a whole high phase. At 100 MHz the wordline is hig
 
 ## Results
 
-Figures from the whole signoff run RESULTS_RUN. All are on the schematic with estimated wire
-loads (no block is drawn yet), at the corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V,
--40 C), ff (1.98 V, 125 C), sf (1.62 V, -40 C) and fs (1.98 V, 125 C), with 30 fixed-seed mismatch
-samples where a row asks for them.
+Figures from the whole `signoff run signoff/copsa.toml` of commit 9407771 (25 December 2026,
+signoff 1.6c). All are on the schematic with estimated wire loads, because no block is drawn yet,
+at the corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C),
+sf (1.62 V, -40 C) and fs (1.98 V, 125 C), with 30 fixed-seed mismatch samples where a row asks
+for them. Worst is the worst corner or sample against the limit.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| read_pattern_typical, wrong reads of 32 | 0 | 0 | tt |
+| read_pattern_all_corners, wrong reads of 32 | 0 | 0 | every corner |
+| offset_sigma | 5 mV | 4.65 mV (4.13 to 4.65) | sf |
+| read_35mv, wrong reads | 0 | 0, least preamplifier output at t_sae 111 mV | every sample |
+| sense_delay, sae to q at 35 mV | 1.5 ns | 0.93 ns | ss, -40 C |
+| preamp_gain | 5 to 15 V/V | 6.10 to 9.38 V/V | sf |
+| preamp_hysteresis | 0.5 mV | 0.063 mV | ff |
+| wakeup | 150 ns | 44.5 ns | ss |
+| powerdown_current | 2 uA | 0.58 uA | ff |
+| active_current | 160 uA | 127 uA | tt |
+| offset_sigma_stretch (gates nothing) | 3 mV | 4.65 mV, missed | sf |
+| sense_delay_stretch (gates nothing) | 1 ns | 0.93 ns | ss, -40 C |
+| wakeup_reads_after_ready | 0 | 0 | every corner |
+| wakeup_nbias_at_ready | 1% | 0.29% | fs |
+| wakeup_bitlines_settled | 5 mV | 0.18 mV | fs |
+| wakeup_ready_after_falling_edge | 1 | 1 | every corner |
+| preamp_headroom, input pair Vds less Vdsat | 0.05 V | 0.100 V | sf |
+| active_reads | 0 | 0 | tt |
+
+The planted fault (a cross-coupled pair wider than the diode loads) failed preamp_hysteresis, as it
+must. The offset budget, the model's agreement and the sequencer's rows are not built yet.
+
+Other figures of the same run, at the first mismatch sample of each corner:
+
+| Corner | Gain at t_sae (V/V) | Tail (uA) | Output time constant (ns) | Equaliser (kOhm) |
+|---|---|---|---|---|
+| tt | 5.56 | 76.3 | 1.07 | 1.47 |
+| ss | 5.79 | 78.7 | 0.86 | 0.97 |
+| ff | 4.47 | 75.4 | 1.18 | 2.25 |
+| sf | 4.76 | 73.2 | 0.92 | 0.75 |
+| fs | 4.23 | 79.2 | 1.10 | 3.31 |
 
 Rows and parts not met or not built yet stand in `signoff/pending`, which CI prints.
 
@@ -66,13 +99,15 @@ SIGNOFF OPEN.
 
 ## Use
 
-On a fresh machine with ngspice, the sky130A PDK under `$PDK_ROOT` and signoff:
+On a fresh machine with ngspice, the sky130A PDK under `$PDK_ROOT`, signoff, Python 3 with numpy
+and pytest, and make:
 
     make read     # the main job: 1010 and 0101 written into the column and read back at tt
-    bash .ci/run  # installs what it needs, then the tests and the whole signoff run
+    make test     # the pytest tests, then the whole signoff run
 
-`make read` prints the wrong reads (`errors`), the reads judged and the least q margin. `make
-test` runs the pytest tests and then `signoff run signoff/copsa.toml`.
+`make read` prints the wrong reads (`errors`), the reads judged (`reads`) and the least margin of
+q from half the supply. `make test` is the test command that CI runs: `.ci/run` installs what it
+uses (make from Debian, pytest and numpy from PyPI) and then calls it.
 
 ## Layout of the repository
 
@@ -88,4 +123,21 @@ test` runs the pytest tests and then `signoff run signoff/copsa.toml`.
 
 ## Run time
 
-CPU_TABLE
+CPU time of one run of each bench, measured with `/usr/bin/time` around `signoff sim ... --samples
+0` (so it includes signoff's own start-up, under a second) on the same commit, and the number of
+such runs in a whole signoff run.
+
+| Bench | Corner measured | CPU a run (s) | Runs in a whole run |
+|---|---|---|---|
+| read_pattern | tt | 128 | 5 |
+| wakeup (two releases) | tt | 134 | 5 |
+| delay (one temperature) | ss | 31 | 2 |
+| powerdown | ff | 87 | 1 |
+| active | tt | 86 | 1 |
+| offset (11 clocked reads) | tt | 14 | 150 |
+| read35 | tt | 4 | 150 |
+| gain | tt | 4 | 150 |
+| hysteresis | tt | 7 | 150, and 150 more for the planted fault |
+
+The whole signoff run of commit 9407771 took 13 min 35 s on 8 cores (92.5 min of CPU), of which
+the rows took 10 min 26 s and the planted fault 3 min 8 s. The pytest tests take about 6 s.

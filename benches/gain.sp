@@ -13,6 +13,7 @@ let outcm_v = 0
 let tail_ua = 0
 let tau_ns = 0
 let eq_kohm = 0
+let gain_dc_vv = 0
 let g0 = 0
 op
 let vddv = v(vdd)
@@ -38,6 +39,9 @@ op
 let vds_margin_v = min(@m.xcore.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xcore.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[vdsat], @m.xcore.xamp.xin2.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xcore.xamp.xin2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let outcm_v = (v(xcore.outp) + v(xcore.outn))/2
 let tail_ua = 1e6*@m.xcore.xamp.xtail.msky130_fd_pr__nfet_01v8[id]
+dc vdiff -1m 1m 1m
+let out = v(xcore.outp) - v(xcore.outn)
+let gain_dc_vv = (out[2] - out[0])/2m
 ac lin 1 1k 1k
 let gain_vv = mag(v(xcore.outp) - v(xcore.outn))/mag(v(bl) - v(blb))
 ac dec 20 1meg 10g
@@ -53,6 +57,7 @@ op
 let eq_kohm = 1e-3/@m.xcore.xamp.xeq.msky130_fd_pr__nfet_03v3_nvt[gds]
 
 echo "gain_vv = $&gain_vv"
+echo "gain_dc_vv = $&gain_dc_vv"
 echo "gain_tsae_vv = $&gain_tsae_vv"
 echo "vds_margin_v = $&vds_margin_v"
 echo "outcm_v = $&outcm_v"

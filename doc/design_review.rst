@@ -47,7 +47,9 @@ marked pending in that column is listed in ``signoff/pending`` and is not covere
    * - R5
      - A sound preamplifier prints a hysteresis of about 0 mV for every sample.
      - Serious
-     - Both trip points printed beside the gap, and ``hysteresis_mv`` listed as printed.
+     - Both trip points printed beside the gap, and ``hysteresis_mv`` listed as printed. The trip
+       points come from one slow transient sweep up and then down, with points 0.02 mV apart,
+       because .dc sweeps did not keep a latching preamplifier on its branch.
      - hysteresis bench, planted fault of a cross-coupled pair wider than the diode loads
    * - R6
      - ss, 1.62 V, -40 C with iref absent or late: an open-loop count raises ready while the tail

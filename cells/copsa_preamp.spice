@@ -4,13 +4,14 @@
 xin1 outn bl tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
 xin2 outp blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
 
-* diode loads, low threshold: W/L = 16 holds Vsg near 0.75 V at sf and -40 C
-xdn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* diode loads, low threshold: W/L = 16 holds Vsg near 0.75 V at sf and -40 C; W*L = 7.8 um2, since
+* their mismatch is the largest share of the offset and a larger area slows the outputs
+xdn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.7 ad=3.25 as=3.25 pd=22.98 ps=22.98
+xdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.7 ad=3.25 as=3.25 pd=22.98 ps=22.98
 
 * cross-coupled pair, K = 0.75 of the diodes: gain near 8, loop gain K^2 below one
-xxn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xxn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.7 ad=2.44 as=2.44 pd=17.38 ps=17.38
+xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.7 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 * tail, 7.5 times the bias diode: 75 uA at iref = 10 uA
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58

@@ -1,4 +1,5 @@
 rc pulse through a subcircuit, reference file for the wrdata loader
+* generates rc_pulse.txt beside it: ngspice -b rc_pulse.spice, run in this folder
 .subckt rc in out
 r1 in mid 500
 r2 mid out 500

@@ -26,8 +26,9 @@ marked pending in that column is listed in ``signoff/pending`` and is not covere
      - fs, 1.98 V, 125 C: the preamplifier time constant leaves a gain of 3 to 4 at a 3.0 ns
        strobe, and the offset sigma reaches 4.8 to 5.8 mV.
      - Blocker
-     - Strobe at 3.7 ns, DC gain near 8, latch sigma near 5.5 mV, the gain at t_sae printed at
-       every corner. The budget at each corner is pending.
+     - Strobe at 3.7 ns, DC gain of 6.8 to 9.1, a latch input pair of 3 um2 and regeneration
+       pairs of 2 um2, the gain at t_sae printed at every corner. The budget at each corner is
+       pending.
      - gain bench (``gain_tsae_vv``), ``offset_sigma``; ``offset_budget`` pending
    * - R3
      - sf, 1.62 V, -40 C: a PMOS output equaliser never turns on at a 0.8 V common mode.

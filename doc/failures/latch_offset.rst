@@ -13,3 +13,6 @@ Fix: regeneration devices of W = 3 um, L = 0.4 um. The same eight samples gave 2
 (3.54 mV at W = 2 um, L = 0.3 um). A wider latch input pair (W = 6 um) gained only 0.15 mV more and
 was not kept, to hold down the preamplifier's load. The sense delay at ss, -40 C rose from
 0.72 ns to 0.93 ns, together with the SR latch's new input inverters.
+
+Both pairs were enlarged again later (inputs W = 6 um, regeneration W = 4 um, L = 0.5 um), as the
+note on the offset margin records.

@@ -14,15 +14,33 @@ the latch, the larger figure at ff and fs where the gain reached by t_sae is low
 
 Attempts, each an offset run of 30 samples at the corners named:
 
-| Change | Result | Kept |
-|---|---|---|
-| diode and cross-coupled loads at twice the area (W = 11.2 and 8.4 um, L = 0.7 um) | sf 5.05 to 4.19 mV | yes |
-| the same with the tail at 90 uA | sf 4.06 mV, input pair margin down to 0.079 V | no |
-| the same with the input pair at twice the area (W = 56 um, L = 1.43 um) | sf 4.95 mV, time constant 1.8 ns | no |
-| loads at three times the area | 3.52 to 4.83 mV, ff worst | no |
-| latch input pair W = 6 um and regeneration W = 4 um, L = 0.5 um, with the loads at three times | ff 4.83 to 4.48 mV | no |
-| the same latch with the loads at twice the area | 3.78 to 4.43 mV, ff worst | yes |
-| K = 0.7 with the loads at twice the area | ff 4.34 mV, but sf gain 5.9 V/V against a floor of 5 | no |
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+     - Kept
+   * - diode and cross-coupled loads at twice the area (W = 11.2 and 8.4 um, L = 0.7 um)
+     - sf 5.05 to 4.19 mV
+     - yes
+   * - the same with the tail at 90 uA
+     - sf 4.06 mV, input pair margin down to 0.079 V
+     - no
+   * - the same with the input pair at twice the area (W = 56 um, L = 1.43 um)
+     - sf 4.95 mV, time constant 1.8 ns
+     - no
+   * - loads at three times the area
+     - 3.52 to 4.83 mV, ff worst
+     - no
+   * - latch input pair W = 6 um and regeneration W = 4 um, L = 0.5 um, with the loads at three times
+     - ff 4.83 to 4.48 mV
+     - no
+   * - the same latch with the loads at twice the area
+     - 3.78 to 4.43 mV, ff worst
+     - yes
+   * - K = 0.7 with the loads at twice the area
+     - ff 4.34 mV, but sf gain 5.9 V/V against a floor of 5
+     - no
 
 Fix: loads at twice the area and the larger latch. The time constant at ff and fs rose to about
 2.0 ns (budget 2.5 ns) and the sense delay at ss, -40 C to 0.99 ns. A sigma near 4.4 mV at the hot

@@ -26,9 +26,9 @@ marked pending in that column is listed in ``signoff/pending`` and is not covere
      - fs, 1.98 V, 125 C: the preamplifier time constant leaves a gain of 3 to 4 at a 3.0 ns
        strobe, and the offset sigma reaches 4.8 to 5.8 mV.
      - Blocker
-     - Strobe at 3.7 ns, DC gain of 6.8 to 9.1, a latch input pair of 3 um2 and regeneration
-       pairs of 2 um2, the gain at t_sae printed at every corner. The budget at each corner is
-       pending.
+     - Strobe at 3.7 ns, a DC gain of 6.2 to 9.8 (whole run of commit 3827cce), a latch input
+       pair of 3 um2 and regeneration pairs of 2 um2, the gain at t_sae printed at every corner.
+       The budget at each corner is pending.
      - gain bench (``gain_tsae_vv``), ``offset_sigma``; ``offset_budget`` pending
    * - R3
      - sf, 1.62 V, -40 C: a PMOS output equaliser never turns on at a 0.8 V common mode.
@@ -94,8 +94,9 @@ marked pending in that column is listed in ``signoff/pending`` and is not covere
      - The bench counts every wrong read once ready is high, and prints nbias at ready and the
        bitlines when the first read that ready allows begins, each held by its own row at every
        corner. The bitlines are also printed at ready itself (``bitline_at_ready_mv``), where the
-       precharge that follows that clk fall has only just begun: at fs they are 6.5 mV low there in the whole run of commit 9407771,
-       which is the droop of a high phase with no wordline, restored before the read.
+       precharge that follows that clk fall has only just begun: at fs they are 6.5 mV low there
+       in the whole run of commit 3827cce, which is the droop of a high phase with no wordline,
+       restored to 0.18 mV before the read.
      - ``wakeup_reads_after_ready``, ``wakeup_nbias_at_ready``, ``wakeup_bitlines_settled``
    * - S3
      - A sequencer on rising clk edges raises ready about 1 ns into a high phase, which cuts the

@@ -42,6 +42,7 @@ Attempts, each an offset run of 30 samples at the corners named:
      - ff 4.34 mV, but sf gain 5.9 V/V against a floor of 5
      - no
 
-Fix: loads at twice the area and the larger latch. The time constant at ff and fs rose to about
-2.0 ns (budget 2.5 ns) and the sense delay at ss, -40 C to 0.99 ns. A sigma near 4.4 mV at the hot
-corners leaves little room for extraction, which the drawn core must be judged on.
+Fix: loads at twice the area and the larger latch (commit 06a204b). In the whole run of commit
+3827cce the offset sigma was 3.78 to 4.43 mV, worst at ff, the output time constant at ff and fs
+about 2.0 ns (budget 2.5 ns) and the sense delay at ss, -40 C 0.99 ns. A sigma near 4.4 mV at the
+hot corners leaves little room for extraction, which the drawn core must be judged on.

@@ -48,7 +48,7 @@ first read that it allows has a whole high phase. At 100 MHz the wordline is hig
 
 ## Results
 
-Figures from the whole `signoff run signoff/copsa.toml` of commit 9407771 (25 December 2026,
+Figures from the whole `signoff run signoff/copsa.toml` of commit 3827cce (25 December 2026,
 signoff 1.6c). All are on the schematic with estimated wire loads, because no block is drawn yet,
 at the corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C),
 sf (1.62 V, -40 C) and fs (1.98 V, 125 C), with 30 fixed-seed mismatch samples where a row asks
@@ -58,35 +58,39 @@ for them. Worst is the worst corner or sample against the limit.
 |---|---|---|---|
 | read_pattern_typical, wrong reads of 32 | 0 | 0 | tt |
 | read_pattern_all_corners, wrong reads of 32 | 0 | 0 | every corner |
-| offset_sigma | 5 mV | 4.65 mV (4.13 to 4.65) | sf |
-| read_35mv, wrong reads | 0 | 0, least preamplifier output at t_sae 111 mV | every sample |
-| sense_delay, sae to q at 35 mV | 1.5 ns | 0.93 ns | ss, -40 C |
-| preamp_gain | 5 to 15 V/V | 6.10 to 9.38 V/V | sf |
-| preamp_hysteresis | 0.5 mV | 0.063 mV | ff |
+| offset_sigma | 5 mV | 4.43 mV (3.78 to 4.43) | ff |
+| read_35mv, wrong reads | 0 | 0, least preamplifier output at t_sae 103 mV | every sample (103 mV at fs) |
+| sense_delay, sae to q at 35 mV | 1.5 ns | 0.99 ns (0.93 at 125 C) | ss, -40 C |
+| preamp_gain | 5 to 15 V/V | 6.23 to 9.81 V/V | sf |
+| preamp_hysteresis | 0.5 mV | 0.100 mV | ff |
 | wakeup | 150 ns | 44.5 ns | ss |
 | powerdown_current | 2 uA | 0.58 uA | ff |
-| active_current | 160 uA | 127 uA | tt |
-| offset_sigma_stretch (gates nothing) | 3 mV | 4.65 mV, missed | sf |
-| sense_delay_stretch (gates nothing) | 1 ns | 0.93 ns | ss, -40 C |
+| active_current | 160 uA | 131 uA | tt |
+| offset_sigma_stretch (gates nothing) | 3 mV | 4.43 mV, missed | ff |
+| sense_delay_stretch (gates nothing) | 1 ns | 0.99 ns | ss, -40 C |
 | wakeup_reads_after_ready | 0 | 0 | every corner |
-| wakeup_nbias_at_ready | 1% | 0.29% | fs |
+| wakeup_nbias_at_ready | 1% | 0.28% | fs |
 | wakeup_bitlines_settled | 5 mV | 0.18 mV | fs |
 | wakeup_ready_after_falling_edge | 1 | 1 | every corner |
-| preamp_headroom, input pair Vds less Vdsat | 0.05 V | 0.100 V | sf |
+| preamp_headroom, input pair Vds less Vdsat | 0.05 V | 0.076 V | sf |
 | active_reads | 0 | 0 | tt |
 
-The planted fault (a cross-coupled pair wider than the diode loads) failed preamp_hysteresis, as it
-must. The offset budget, the model's agreement and the sequencer's rows are not built yet.
+The planted fault (a cross-coupled pair wider than the diode loads) failed preamp_hysteresis in
+the same run, with 3.3 to 20.9 mV over the 150 samples, as it must. The offset budget, the
+model's agreement and the sequencer's rows are not built yet.
 
 Other figures of the same run, at the first mismatch sample of each corner:
 
-| Corner | Gain at t_sae (V/V) | Tail (uA) | Output time constant (ns) | Equaliser (kOhm) |
-|---|---|---|---|---|
-| tt | 5.56 | 76.3 | 1.07 | 1.47 |
-| ss | 5.79 | 78.7 | 0.86 | 0.97 |
-| ff | 4.47 | 75.4 | 1.18 | 2.25 |
-| sf | 4.76 | 73.2 | 0.92 | 0.75 |
-| fs | 4.23 | 79.2 | 1.10 | 3.31 |
+| Corner | DC gain (V/V) | Gain at t_sae (V/V) | Tail (uA) | Output time constant (ns) | Equaliser (kOhm) |
+|---|---|---|---|---|---|
+| tt | 9.14 | 4.93 | 81.0 | 1.70 | 1.41 |
+| ss | 8.80 | 5.22 | 84.2 | 1.37 | 0.94 |
+| ff | 8.18 | 4.02 | 79.4 | 2.01 | 2.16 |
+| sf | 6.64 | 3.98 | 78.5 | 1.24 | 0.73 |
+| fs | 7.85 | 3.94 | 83.3 | 1.95 | 3.10 |
+
+The gain at t_sae is reached by t_sae from the bitline differential ramped over the wordline
+window (0.2 ns to 3.5 ns after clk rises), as in a real read.
 
 Rows and parts not met or not built yet stand in `signoff/pending`, which CI prints.
 
@@ -123,21 +127,24 @@ uses (make from Debian, pytest and numpy from PyPI) and then calls it.
 
 ## Run time
 
-CPU time of one run of each bench, measured with `/usr/bin/time` around `signoff sim ... --samples
-0` (so it includes signoff's own start-up, under a second) on the same commit, and the number of
-such runs in a whole signoff run.
+CPU time of one run of each bench, measured with `/usr/bin/time` around `signoff sim
+signoff/copsa.toml BENCH --corner C --samples 0 -j 1` on commit 3827cce, one ngspice thread a run
+as signoff sets it. It includes signoff's own start-up, a second or two, and the wake-up bench's
+waveform post-processing. The last column is the number of such runs in a whole signoff run.
 
 | Bench | Corner measured | CPU a run (s) | Runs in a whole run |
 |---|---|---|---|
-| read_pattern | tt | 128 | 5 |
-| wakeup (two releases) | tt | 134 | 5 |
-| delay (one temperature) | ss | 31 | 2 |
-| powerdown | ff | 87 | 1 |
-| active | tt | 86 | 1 |
-| offset (11 clocked reads) | tt | 14 | 150 |
-| read35 | tt | 4 | 150 |
-| gain | tt | 4 | 150 |
-| hysteresis | tt | 7 | 150, and 150 more for the planted fault |
+| read_pattern | tt | 52.6 | 5 |
+| wakeup (two releases) | tt | 61.6 | 5 |
+| delay (both temperatures, two runs) | ss | 19.5 | 2 |
+| powerdown | ff | 31.4 | 1 |
+| active | tt | 31.8 | 1 |
+| offset (11 clocked reads) | tt | 8.1 | 150 |
+| read35 | tt | 3.2 | 150 |
+| gain | tt | 3.0 | 150 |
+| hysteresis | tt | 4.9 | 150, and 150 more for the planted fault |
 
-The whole signoff run of commit 9407771 took 13 min 35 s on 8 cores (92.5 min of CPU), of which
-the rows took 10 min 26 s and the planted fault 3 min 8 s. The pytest tests take about 6 s.
+In the whole signoff run of commit 3827cce on 8 cores, signoff reported 452 s for the rows and
+110 s for the planted fault; its CPU time was not measured. The last whole `.ci/run` timed before
+this table, on a clean clone of commit d0a1e8b, took about 14 min on 8 cores, of which 631 s for
+the rows and 187 s for the fault. The pytest tests take about 6 s.

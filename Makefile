@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/copsa.toml
 
-.PHONY: all stimulus read pytest signoff test clean
+.PHONY: all stimulus read pytest pending signoff test clean
 
 all: stimulus
 
@@ -18,10 +18,15 @@ read: stimulus
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# every row, part and fault not met or not built yet
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
 signoff: stimulus
 	$(SIGNOFF) run $(CONFIG)
 
-test: pytest signoff
+test: pytest pending signoff
 
 clean:
 	rm -rf build

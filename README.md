@@ -107,7 +107,7 @@ On a fresh machine with ngspice, the sky130A PDK under `$PDK_ROOT`, signoff, Pyt
 and pytest, and make:
 
     make read     # the main job: 1010 and 0101 written into the column and read back at tt
-    make test     # the pytest tests, then the whole signoff run
+    make test     # the pytest tests, the open items of signoff/pending, then the whole signoff run
 
 `make read` prints the wrong reads (`errors`), the reads judged (`reads`) and the least margin of
 q from half the supply. `make test` is the test command that CI runs: `.ci/run` installs what it

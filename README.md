@@ -145,6 +145,6 @@ waveform post-processing. The last column is the number of such runs in a whole 
 | hysteresis | tt | 4.9 | 150, and 150 more for the planted fault |
 
 In the whole signoff run of commit 3827cce on 8 cores, signoff reported 452 s for the rows and
-110 s for the planted fault; its CPU time was not measured. The last whole `.ci/run` timed before
-this table, on a clean clone of commit d0a1e8b, took about 14 min on 8 cores, of which 631 s for
-the rows and 187 s for the fault. The pytest tests take about 6 s.
+110 s for the planted fault; its CPU time was not measured. The whole `.ci/run` on a clean clone
+of commit 486feaa, with an empty HOME, took 460 s on 8 cores (it prints its own time), of which
+signoff reported 361 s for the rows and 96 s for the fault. The pytest tests take about 2 s.

@@ -14,12 +14,8 @@ def load_generator():
     return module
 
 
-def test_committed_file_is_current(tmp_path, monkeypatch):
-    generator = load_generator()
-    target = tmp_path / "read_pattern.spice"
-    monkeypatch.setattr(generator.pathlib.Path, "with_name", lambda self, name: target)
-    generator.main()
-    assert target.read_text() == COMMITTED.read_text()
+def test_committed_file_is_current():
+    assert load_generator().render() == COMMITTED.read_text()
 
 
 def test_schedule_writes_then_reads_both_patterns():
@@ -42,7 +38,8 @@ def test_every_read_has_one_wordline():
             points = match.group(2).split()
             times = [float(value.rstrip("n")) for value in points[0::2]]
             levels = points[1::2]
-            windows[int(match.group(1))] = [times[index] for index, level in enumerate(levels) if level != "0" and levels[index - 1] == "0"]
+            windows[int(match.group(1))] = [times[index] for index, level in enumerate(levels)
+                                            if level != "0" and levels[index - 1] == "0"]
     generator = load_generator()
     _, reads, _ = generator.schedule()
     for cycle, cell, _ in reads:

@@ -16,3 +16,6 @@ Fix: a longer load (W = 0.42 um, L = 6.5 um), which trips at 3.7 uA at tt and be
 low-threshold transmission pair as the pass device (about 6 kOhm at ss, nbias within 1% in 22
 to 29 ns). The spread of the trip point remains, and only an on-chip reference independent of
 vdd would remove it.
+
+The figures of this note are from runs of the bias block made before the first commit, whose
+logs were not kept.

@@ -12,5 +12,9 @@ starting guess, which is not a property of the circuit.
 
 Fix: the trip points come from one transient in which the differential ramps slowly up and then
 down (40 mV in 2 us each way). The circuit's own state carries the branch, so a latching
-preamplifier shows its folds (11.6 mV apart with the fault) and a sound one shows only the ramp's
-lag (about 0.03 mV each way).
+preamplifier shows its folds and a sound one shows only the ramp's lag (about 0.03 mV each way).
+In the whole run of commit 3827cce the planted fault gave 3.3 to 20.9 mV over the 150 samples and
+the sound preamplifier 0.064 to 0.100 mV.
+
+The .dc figures are from hysteresis runs made before commit 7de55e7, which brought the slow
+sweep; their logs were not kept.

@@ -8,6 +8,10 @@ Cause: the preamplifier outputs sit near 1.2 V at tt and near 1.6 V at ff and fs
 body on vss, the device sees 1.2 V or more of back bias, which lifts its threshold to about the
 0.6 V of gate drive that is left.
 
-Fix: a native device (nfet_03v3_nvt, W = 2 um, L = 0.5 um). The gain bench now reads 0.76 to
-3.4 kOhm over the five corners. With its gate at 0 V and both terminals above 1 V, the device is
-still well off during evaluation.
+Fix: a native device (nfet_03v3_nvt, W = 2 um, L = 0.5 um). In the whole run of commit 3827cce
+the gain bench read 0.73 to 3.10 kOhm at the first mismatch sample of each of the five corners.
+With its gate at 0 V and both terminals above 1 V, the device is still well off during
+evaluation.
+
+The 317 kOhm figure is from a gain run at tt made before the first commit, whose log was not
+kept.

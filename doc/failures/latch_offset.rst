@@ -1,9 +1,10 @@
 Latch offset at ff and fs
 =========================
 
-The first whole run gave an offset sigma of 6.1 mV at fs and over 5 mV at ff (30 samples), against
-about 3.5 mV at tt. At the hot, high-supply corners the preamplifier reaches a gain of only 4.3 to
-4.5 by t_sae, so the latch's own offset counts for more there.
+The first whole run, made before commit 9407771, gave an offset sigma of 6.1 mV at fs and over
+5 mV at ff (30 samples), against about 3.5 mV at tt. At the hot, high-supply corners the
+preamplifier reaches a gain of only 4.3 to 4.5 by t_sae, so the latch's own offset counts for more
+there.
 
 Cause: the StrongARM's regeneration pairs were minimum devices (W = 1 um, L = 0.15 um), whose
 threshold mismatch (about 12 mV for the NMOS pair and 21 mV for the PMOS pair) set most of the
@@ -16,3 +17,5 @@ was not kept, to hold down the preamplifier's load. The sense delay at ss, -40 C
 
 Both pairs were enlarged again later (inputs W = 6 um, regeneration W = 4 um, L = 0.5 um), as the
 note on the offset margin records.
+
+The figures of this note are from runs made before commit 9407771, whose logs were not kept.

@@ -12,7 +12,8 @@ close to 5 mV that the draw decided the row. Against the preamplifier's own trip
 offset was 1.3 to 1.4 times the preamplifier's DC offset (2.7 to 3.2 mV), plus 1.0 to 1.8 mV from
 the latch, the larger figure at ff and fs where the gain reached by t_sae is lowest.
 
-Attempts, each an offset run of 30 samples at the corners named:
+Attempts, each an offset run of 30 samples at the corners named, made before commit 06a204b (their
+logs were not kept):
 
 .. list-table::
    :header-rows: 1

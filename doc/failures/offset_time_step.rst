@@ -11,3 +11,6 @@ ramp is comparable with the signal that the latch resolves.
 Fix: reltol = 1e-4 for every simulation, set in the signoff configuration. At that tolerance the
 offset at a 20 ps step agrees with the one at a 2 ps step (1.74 mV), and the benches run with
 50 ps steps.
+
+The figures of this note are from offset runs at tt with no mismatch made before the first
+commit, whose logs were not kept.

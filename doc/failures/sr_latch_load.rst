@@ -12,3 +12,6 @@ the larger load and the StrongARM decided late on that side.
 Fix: one inverter on each latch output ahead of a NOR SR latch, so both outputs see equal loads
 whatever is stored. The offset with no mismatch is now -0.01 mV, within the bisection's
 resolution.
+
+The figures of this note are from offset runs at tt with no mismatch made before commit
+9407771, whose logs were not kept.

@@ -11,3 +11,6 @@ slow NMOS lost most of the race.
 
 Fix: the write driver now holds the other bitline at vddc with a PMOS (both W = 4 um), as a real
 write driver does. All 32 reads are right at fs.
+
+The 16 wrong reads are from a read_pattern run at fs made before commit 9407771, whose log was
+not kept; all 32 reads were right at fs in the whole runs of commits 9407771 and 3827cce.

@@ -27,5 +27,14 @@ let offset_mv = 1000*(lo + hi)/2
 let window_mv = 1000*(hi - lo)
 echo "offset_mv = $&offset_mv"
 echo "resolution_mv = $&window_mv"
+* a read 2 mV on the low side of the threshold, held 1.75 ns after sense enable: q must not rise and fall back
+let vlow = lo - 0.002
+alterparam vd = $&vlow
+reset
+tran 50p 6.5n
+meas tran qpeak max v(q) from=4.7n to=6.5n
+meas tran qlast find v(q) at=6.5n
+let q_glitch_mv = 1000*(qpeak - qlast)
+echo "q_glitch_mv = $&q_glitch_mv"
 .endc
 .end

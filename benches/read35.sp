@@ -8,6 +8,7 @@ let preamp_mv = 1e3
 let sign = 0
 let vdv = 0
 let wrong = 0
+let swing = 0
 op
 let half = v(vdd)/2
 
@@ -29,7 +30,20 @@ foreach polarity 1 -1
   end
 end
 
+* gain reached at t_sae, from reads of plus and minus 10 mV
+foreach polarity 1 -1
+  let vdv = 0.01*$polarity
+  alterparam vd = $&vdv
+  reset
+  tran 50p 5n
+  let out = v(xcore.outp) - v(xcore.outn)
+  meas tran odt find out at=4.7n
+  let swing = swing + $polarity*odt
+end
+let gain_tsae_vv = swing/0.02
+
 echo "errors = $&errors"
 echo "preamp_mv = $&preamp_mv"
+echo "gain_tsae_vv = $&gain_tsae_vv"
 .endc
 .end

@@ -1,6 +1,6 @@
 .subckt copsa_preamp bl blb outp outn eq nbias vdd vss
 * input pair, thick oxide: W*L = 40 um2 for 1.8 mV pair sigma, W/L = 40 keeps it near weak inversion
-* for gm, and its larger Vgs leaves the loads room at sf and -40 C; four fingers, so drains are shared
+* for gm, and its larger Vgs leaves the loads room at sf and -40 C; eight fingers of 5 um, drains shared
 xin1 outn bl tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
 xin2 outp blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
 

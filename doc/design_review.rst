@@ -2,9 +2,15 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by readings that worked concrete cases
-through it and recomputed its budgets. A second reading of the plan added S1 to S3. Each finding
-below is part of the design, and the last column names the bench or row that covers it. A row
-marked pending in that column is listed in ``signoff/pending`` and is not covered yet.
+through it and recomputed its budgets. A second reading of the plan added S1 to S3. The review of
+the first landing (commit 761d3ec) and of the plan for the drawn core added F1, F2 and P1 to P5, of
+which P3 and P4 belong to the model and the sequencer and are not listed yet; C1 and K1 were found
+while the core was drawn. The same review found two cases sound, and they were left as they were:
+reads of plus and minus 300 mV in the cycle before moved the offset at tt by under 0.1 mV, and
+after a full-swing read at fs the bitlines were 0.00 mV apart at the next clk rise (both on commit
+761d3ec). Each finding below is part of the design, and the last column names the bench or row
+that covers it. A row marked pending in that column is listed in ``signoff/pending`` and is not
+covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +111,61 @@ marked pending in that column is listed in ``signoff/pending`` and is not covere
      - ready rises only after a falling clk edge, with sae low. The stand-in's flip-flops run on
        the inverted clock. The SystemVerilog sequencer must keep this rule.
      - ``wakeup_ready_after_falling_edge`` for both release phases; the sequencer bench is pending
+   * - F1
+     - ff: the offset sigma of 4.43 mV from 30 samples was one draw; 300 samples of the same netlist
+       gave 4.97 mV, and the extracted core, whose devices are drawn anew, would fail the 5 mV row
+       about half the time.
+     - Blocker
+     - The output equaliser released about 1.3 to 2.5 ns after clk rise by kit delay cells, a
+       larger latch, its pairs at L = 0.35 um; the attempts and their figures are in the note on
+       the offset margin. 300-sample runs at every corner: OFFSET300_SUMMARY
+     - ``make offset300`` (outside CI), ``offset_sigma`` on the extracted core
+   * - F2
+     - tt, clk high: the sense path loads each bitline with about 250 fF in differential mode and
+       65 fF in common mode, ten times the column's own, mostly the input pair's gate-drain
+       capacitance multiplied by the gain; the imposed-differential benches hide it.
+     - Serious for a user, no row
+     - Printed at every corner and sample and stated in the README. Neutralising capacitors from
+       each bitline to the opposite output were not added: by estimate, not simulated, they put
+       about 10 fF more on each output and lower the gain reached by t_sae, which the offset can't
+       spare.
+     - gain bench (``cin_diff_ff``, ``cin_cm_ff``)
+   * - P1
+     - The core drawn and listed in place of its children: LVS and the benches lose the children's
+       subcircuits, and the gain bench's device probes fail on the renumbered extraction.
+     - Blocker
+     - The children stay listed as schematic cells beside copsa_core's layout key. Gain, headroom,
+       tail current, equaliser resistance, bitline capacitance and hysteresis come from decks that
+       instantiate copsa_precharge, copsa_preamp and copsa_latch directly (``blocks`` fixture); the
+       transient figures read node voltages of the extraction.
+     - ``preamp_gain``, ``preamp_headroom``, ``preamp_hysteresis``
+   * - P2
+     - The planted hysteresis fault patches the schematic preamplifier, which an extracted core
+       would no longer simulate.
+     - Blocker
+     - Hysteresis runs on the schematic preamplifier (P1), so the patch holds. The layout fault, a
+       cross-coupled load gate strapped to its own drain, patches the layout script and is built by
+       ``make gds``.
+     - faults check of both configurations
+   * - P5
+     - copsa_core.toml's row reusing the sense fixture, which relies on cells that only
+       copsa.toml lists.
+     - Serious
+     - A short deck, ``benches/core.sp``, includes the bias, the SR latch and the bitcell itself
+       and prints node voltages only: the gain reached by t_sae from plus and minus 10 mV.
+     - ``core_gain_tsae`` in signoff/copsa_core.toml
+   * - C1
+     - fs, 1.62 V, 125 C, a crossing of the specification's ranges: q rose on a slow decision of a
+       read for a 0, and with the latch's pairs at L = 0.5 um a 6 mV read took more than 1.2 ns to
+       decide (offset +7.75 mV with no mismatch on the extracted core).
+     - Serious
+     - A set of the SR latch needs one latch output low while the other is still high, and the
+       latch's pairs at L = 0.35 um decide in time (note on q driven high by a slow decision).
+     - ``q_no_glitch_hot_low_supply``; the crossings table
+   * - K1
+     - The equaliser's delay chain was sized on the kit cells' schematics, which carry no junction
+       or wiring capacitance: on the kit's extraction it released at 4.5 ns at ss, after sae.
+     - Blocker
+     - Every kit cell is simulated from its extracted layout (``parasitics = "c"``) and the chain
+       sized on that (note on the equaliser release).
+     - ``core_gain_tsae``; ``read_35mv`` and ``offset_sigma`` at every corner

@@ -86,11 +86,11 @@ def wrong_conditions(folder, crossing):
 def simulate(crossing, bench):
     process, vdd, temp, passives = crossing
     folder = OUT / name_of(crossing) / bench
-    if passives:
-        # the delay row's own temperatures would otherwise give two runs
-        where = [PASSIVES, bench, "--corner", f"{process}_rc_{passives}", "--at", f"temp={temp}"]
-    else:
-        where = [CONFIG, bench, "--corner", process, "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--at", f"vddc={vdd}"]
+    # every condition given, since a row's own temperatures or supplies would otherwise give more runs
+    # or take the place of the corner's
+    corner = f"{process}_rc_{passives}" if passives else process
+    where = [PASSIVES if passives else CONFIG, bench, "--corner", corner,
+             "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--at", f"vddc={vdd}"]
     command = ["signoff", "sim", *where, "--samples", "0", "-j", "2", "--out", str(folder.relative_to(ROOT))]
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -179,8 +179,8 @@ def main():
         (OUT / name_of(crossing)).mkdir(exist_ok=True)
     start = time.monotonic()
 
-    # two sims at once, each a single ngspice run
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # four sims at once, each of two ngspice runs at most
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         done = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs)))
 
     wall = time.monotonic() - start

@@ -280,14 +280,22 @@ def build():
     # latch nmos, with the input row last and its gates facing the loads to keep the output trunks short;
     # the input row's buses lie beyond its far edge, clear of the outp and outn gate contacts
     core.block("vss", "p")
-    core.row("latch_nmos", [(-1800, ["xp", "op_n", "xp", "op_n", "xp"], ["on_n"] * 4),
-                           (1800, ["xn", "on_n", "xn", "on_n", "xn"], ["op_n"] * 4)],
-             1, [("op_n", "on_n"), ("xp", "xn")], [("op_n",), ("on_n",)])
+    # four rows of one finger a side, the order of the cross-coupled gate buses swapped in the middle
+    # two: each gate bus crosses the other side's fingers, and one order alone coupled xp to op_n 0.17 fF
+    # more than xn to on_n, a systematic offset of 2.4 mV at ff, 125 C; two rows left 0.8 mV from
+    # their unequal neighbours
+    near, far = [("op_n",), ("on_n",)], [("on_n",), ("op_n",)]
+    for gates in (near, far, far, near):
+        core.row("latch_nmos", [(-1000, ["xp", "op_n"], ["on_n"]), (1000, ["on_n", "xn"], ["op_n"])],
+                 1, [("op_n", "on_n"), ("xp", "xn")], gates)
     tail = core.row("latch_tail", [(0, ["vss", "latch_tail", "vss"], ["sae_g"] * 2)],
                     1, [("vss",)], [("sae_g",)])
-    inputs = core.row("latch_input", [(0, ["latch_tail", "xp", "latch_tail", "xn", "latch_tail", "xn", "latch_tail", "xp",
-                                           "latch_tail"], ["outp"] * 2 + ["outn"] * 4 + ["outp"] * 2)],
-                      -1, [("xp",), ("xn",), ("latch_tail",)], [("outp",), ("outn",)], outside=True)
+    # the pair mirrored about the axis rather than interleaved: interleaving puts xp and xn, and outp
+    # and outn, on buses at different distances, and the unequal coupling of each input to its own
+    # drain gave a systematic offset of -2.2 mV at ff, 125 C
+    inputs = core.row("latch_input", [(0, ["latch_tail", "xp", "latch_tail", "xp", "latch_tail", "xn", "latch_tail", "xn",
+                                           "latch_tail"], ["outp"] * 4 + ["outn"] * 4)],
+                      -1, [("xp", "xn"), ("latch_tail",)], [("outp", "outn")], outside=True)
     if size("latch_input")[2].endswith("lvt"):
         core.shapes("lvtn").insert(inputs.enlarged(250, 250))
     bus = next(y for name, y in core.buses if name == "latch_tail")

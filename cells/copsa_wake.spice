@@ -19,17 +19,16 @@ xprecharge clkn_g pdb vss vss vdd vdd pre_n sky130_fd_sc_hd__nand2_2 $ about 40 
 xbias pd vss vss vdd vdd pd_bias sky130_fd_sc_hd__buf_1 $ seven gates in copsa_bias
 
 * equaliser release
-* eq rises with clk's fall but falls 1.3 to 2.5 ns after its rise (1.74 ns at tt, 2.38 at ss, 1.33 at
-* ff, 2.53 at sf, 1.55 at fs, the kit cells extracted), so the preamplifier's own mismatch has less
+* eq rises with clk's fall but falls 1.2 to 2.5 ns after its rise (1.58 ns at tt, 1.59 at ss, 1.17 at
+* ff, 2.48 at sf, 1.34 at fs, the kit cells extracted), so the preamplifier's own mismatch has less
 * time to build up before sae while the bitline signal ramps. dlygate4sd3 is slowest at sf and
-* dlymetal6s6s at ss, and one of the first with four of the second keeps the release 1.2 ns or more
-* ahead of sae at every corner.
+* dlymetal6s6s at ss; two of the first and one of the second keep the release 1.2 ns or more ahead
+* of sae at every corner. The chain switches at every clk edge, and two dlymetal6s6s more for a later
+* release at ss and ff put the active current at its limit.
 xeqin clkn_g vss vss vdd vdd eqd0 sky130_fd_sc_hd__inv_1
 xeqd1 eqd0 vss vss vdd vdd eqd1 sky130_fd_sc_hd__dlygate4sd3_1
-xeqd2 eqd1 vss vss vdd vdd eqd2 sky130_fd_sc_hd__dlymetal6s6s_1
+xeqd2 eqd1 vss vss vdd vdd eqd2 sky130_fd_sc_hd__dlygate4sd3_1
 xeqd3 eqd2 vss vss vdd vdd eqd3 sky130_fd_sc_hd__dlymetal6s6s_1
-xeqd4 eqd3 vss vss vdd vdd eqd4 sky130_fd_sc_hd__dlymetal6s6s_1
-xeqd5 eqd4 vss vss vdd vdd eqd5 sky130_fd_sc_hd__dlymetal6s6s_1
-xequalise eqd0 eqd5 vss vss vdd vdd eq sky130_fd_sc_hd__nand2_1 $ preamplifier output equaliser
+xequalise eqd0 eqd3 vss vss vdd vdd eq sky130_fd_sc_hd__nand2_1 $ preamplifier output equaliser
 
 .ends

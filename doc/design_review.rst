@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by readings that worked concrete cases
 through it and recomputed its budgets. A second reading of the plan added S1 to S3. The review of
 the first landing (commit 761d3ec) and of the plan for the drawn core added F1, F2 and P1 to P5, of
-which P3 and P4 belong to the model and the sequencer and are not listed yet; C1 and K1 were found
+which P3 and P4 belong to the model and the sequencer and are not listed yet; C1, K1 and L1 were found
 while the core was drawn. The same review found two cases sound, and they were left as they were:
 reads of plus and minus 300 mV in the cycle before moved the offset at tt by under 0.1 mV, and
 after a full-swing read at fs the bitlines were 0.00 mV apart at the next clk rise (both on commit
@@ -116,9 +116,11 @@ covered yet.
        gave 4.97 mV, and the extracted core, whose devices are drawn anew, would fail the 5 mV row
        about half the time.
      - Blocker
-     - The output equaliser released about 1.3 to 2.5 ns after clk rise by kit delay cells, a
+     - The output equaliser released about 1.2 to 2.5 ns after clk rise by kit delay cells, a
        larger latch, its pairs at L = 0.35 um; the attempts and their figures are in the note on
-       the offset margin. 300-sample runs at every corner: OFFSET300_SUMMARY
+       the offset margin. At 300 samples on the extracted core of commit 9a38005 the
+       sigma was 3.44 to 4.15 mV, over 4.0 mV at ff only, so the aim stays pending; the release
+       chain was shortened after that run for the active current.
      - ``make offset300`` (outside CI), ``offset_sigma`` on the extracted core
    * - F2
      - tt, clk high: the sense path loads each bitline with about 250 fF in differential mode and
@@ -160,7 +162,8 @@ covered yet.
        decide (offset +7.75 mV with no mismatch on the extracted core).
      - Serious
      - A set of the SR latch needs one latch output low while the other is still high, and the
-       latch's pairs at L = 0.35 um decide in time (note on q driven high by a slow decision).
+       latch's pairs at L = 0.35 um decide in time, +1.71 mV with no mismatch there on commit
+       9a38005 (note on q driven high by a slow decision).
      - ``q_no_glitch_hot_low_supply``; the crossings table
    * - K1
      - The equaliser's delay chain was sized on the kit cells' schematics, which carry no junction
@@ -169,3 +172,11 @@ covered yet.
      - Every kit cell is simulated from its extracted layout (``parasitics = "c"``) and the chain
        sized on that (note on the equaliser release).
      - ``core_gain_tsae``; ``read_35mv`` and ``offset_sigma`` at every corner
+   * - L1
+     - ff and fs, 1.98 V, 125 C: the extracted core's offset with no mismatch was -2.2 mV against
+       0.0 mV on the schematic, from unequal coupling of the latch's cross-coupled gate buses to
+       the two sides.
+     - Serious
+     - The latch pairs drawn mirrored, and the cross-coupled NMOS in four rows with the order of the
+       gate buses swapped in the middle two (-0.19 mV).
+     - the mean of the 300-sample offset runs; the crossings table

@@ -20,5 +20,6 @@ sf, 0.62 ns before sae, since dlygate4sd3 is slowest there; one dlygate4sd3 and 
 release at 1.74 ns at tt, 2.38 ns at ss, 1.33 ns at ff, 2.53 ns at sf and 1.55 ns at fs, with sae_g
 at 3.74 to 3.81 ns. The core's row then gave a gain at t_sae of 3.70 at tt, 3.41 at ss and 3.05 at
 ff, and the sense delay at ss, -40 C was 1.08 ns (`signoff sim signoff/copsa.toml delay --corner
-ss`), all on the work tree of this change. Every figure of the macro before this change was taken
-with the kit cells' schematics.
+ss`), all on the work tree of commit 6fe234d before it was committed. Every figure of the macro
+before that commit was taken with the kit cells' schematics. The chain was later cut to two
+dlygate4sd3 and one dlymetal6s6s for the active current (note on the active current).

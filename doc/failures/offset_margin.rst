@@ -47,3 +47,128 @@ Fix: loads at twice the area and the larger latch (commit 06a204b). In the whole
 3827cce the offset sigma was 3.78 to 4.43 mV, worst at ff, the output time constant at ff and fs
 about 2.0 ns (budget 2.5 ns) and the sense delay at ss, -40 C 0.99 ns. A sigma near 4.4 mV at the
 hot corners leaves little room for extraction, which the drawn core must be judged on.
+
+Offset sigma on the limit at 300 samples
+----------------------------------------
+
+An offset run of 300 samples at ff of commit 761d3ec gave 4.97 mV, and its ten groups of 30 ranged
+from 3.78 to 6.00 mV: the row passed on its draw, and the drawn core, whose devices are drawn anew,
+would have failed it about half the time. The aim was 4.0 mV or less at 300 samples at every
+corner.
+
+Cause: against the preamplifier's DC trip point the clocked offset was 1.3 to 1.4 times the
+preamplifier's own, since the loads' mismatch acts from the equaliser's release while the signal
+only ramps, and the latch added 1.0 to 1.8 mV where the gain reached by t_sae is lowest. At ff, with
+the first attempt below, the preamplifier's DC offset sigma was 2.55 mV, the clocked offset 1.35
+times that, and the latch's share 1.88 mV (the run repeated with the latch's mismatch removed gave
+3.60 mV against 4.06 mV); of that share the input pair carried 1.37 mV, the PMOS pair 0.27 mV and
+the rest about 1.26 mV.
+
+Attempts, offset runs of 60 samples on one set of draws (`signoff sim signoff/copsa.toml offset
+--corner C --samples 60`), on the schematic with the kit cells' schematics, from commit 761d3ec
+(tt 4.08, ss 3.81, ff 4.54, sf 4.17, fs 4.34 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+     - Kept
+   * - equaliser released by an inverter, four dlygate4sd3 and a nand2 (1.26 to 2.64 ns after clk
+       rise on the kit cells' schematics)
+     - tt 3.51, ss 3.49, ff 4.06, sf 3.52, fs 3.88 mV
+     - yes
+   * - latch input pair W = 10 um and NMOS regeneration pair W = 8 um, L = 0.5 um
+     - ff 4.06 to 3.82 mV
+     - yes
+   * - release chain of two dlygate4sd3 and eight dlymetal6s6s (1.65 to 2.94 ns)
+     - ff 4.06 to 3.95 mV
+     - replaced, see below
+   * - both of the last two
+     - ff 3.67, fs 3.45 mV
+     - yes
+
+The kit cells' schematics carry no junction or wiring capacitance, and on their extraction the
+longer chain released after sae at ss (note on the equaliser release). With every kit cell
+simulated extracted, the chain became one dlygate4sd3 and four dlymetal6s6s (1.33 ns at ff to 2.53
+ns at sf), and the extraction reordered the netlist, which drew every device anew: the offsets of
+the same samples before and after correlate at 0.02. On the new draws at ff, on the schematic,
+the latch's pairs at L = 0.35 um gave 4.89 mV and at L = 0.5 um 4.97 mV (the pairs were shortened
+for the decision time at fs, 1.62 V, 125 C, note on q driven high by a slow decision). The extracted
+core gave 4.58 mV on these draws (`signoff sim signoff/copsa.toml offset --corner ff --samples 60`,
+on the work tree of commit 6fe234d). A latch input pair of nfet_01v8, which matches 1.6 times better
+than nfet_01v8_lvt, was tried on the extracted core: the sense delay at ss, -40 C rose to 1.38 ns
+and a 35 mV read at sf was wrong in some of the 30 samples, since the preamplifier's outputs, the
+latch's inputs, sit lowest at the cold, low-supply corners. It was not kept.
+
+Result, 300 samples at every corner on the extracted core (`make offset300` on commit 6fe234d):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma, 300 samples (mV)
+     - Mean (mV)
+     - Sigma of the ten groups of 30 (mV)
+   * - tt
+     - 3.95
+     - -0.59
+     - 3.14 to 4.58
+   * - ss
+     - 3.58
+     - +2.77
+     - 2.74 to 4.22
+   * - ff
+     - 4.38
+     - -2.34
+     - 3.66 to 4.99
+   * - sf
+     - 3.86
+     - +0.96
+     - 3.00 to 4.46
+   * - fs
+     - 4.13
+     - -2.27
+     - 3.41 to 4.73
+
+At ff and fs the mean was -2.3 mV, which was the latch's wiring (note on the systematic offset
+from the latch's wiring). With that mended, 300 samples at every corner on the extracted core
+(`make offset300` on commit 9a38005):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma, 300 samples (mV)
+     - Mean (mV)
+     - Sigma of the ten groups of 30 (mV)
+   * - tt
+     - 3.76
+     - +0.11
+     - 2.85 to 4.42
+   * - ss
+     - 3.44
+     - +4.79
+     - 2.63 to 4.19
+   * - ff
+     - 4.15
+     - -0.27
+     - 3.04 to 4.83
+   * - sf
+     - 3.64
+     - +1.63
+     - 2.92 to 4.34
+   * - fs
+     - 3.90
+     - -0.23
+     - 2.83 to 4.51
+
+The 4.0 mV aim is met at every corner but ff, where the gain reached by t_sae is lowest. After the
+attempts above it stays unmet, listed in ``signoff/pending`` with this figure. The specification's
+5 mV row is met on every 30-sample group, the worst at ff with 4.83 mV, so the margin that the aim
+was meant to give is not all there at ff. The mean at ss is the decision time of a read of a few
+millivolts against the 1.2 ns from sae to the bench's reading of q.
+
+The release chain was then shortened to two dlygate4sd3 and one dlymetal6s6s for the active current
+(note on the active current), which releases 0.2 to 0.8 ns earlier at ss, ff and fs. The 300-sample
+runs were not repeated on it; the offset row of the whole CI run stands for it.

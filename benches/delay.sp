@@ -22,22 +22,22 @@ vreq15 req15 0 0
 vwr1 wr1 0 0
 vwr0 wr0 0 0
 
-* differential through 1 kohm, ramped over the wordline window: -35 mV in the cycle from 55 ns,
-* +35 mV from 65 ns, -35 mV from 75 ns
-vbl sbl 0 pwl(0 {vdd} 55.2n {vdd} 58.5n {vdd-0.035} 60n {vdd-0.035} 60.1n {vdd}
-+ 75.2n {vdd} 78.5n {vdd-0.035} 80n {vdd-0.035} 80.1n {vdd})
-vblb sblb 0 pwl(0 {vdd} 65.2n {vdd} 68.5n {vdd-0.035} 70n {vdd-0.035} 70.1n {vdd})
+* differential through 1 kohm, ramped over the wordline window: -35 mV in the cycle from 95 ns,
+* +35 mV from 105 ns, -35 mV from 115 ns, after ready
+vbl sbl 0 pwl(0 {vdd} 95.2n {vdd} 98.5n {vdd-0.035} 100n {vdd-0.035} 100.1n {vdd}
++ 115.2n {vdd} 118.5n {vdd-0.035} 120n {vdd-0.035} 120.1n {vdd})
+vblb sblb 0 pwl(0 {vdd} 105.2n {vdd} 108.5n {vdd-0.035} 110n {vdd-0.035} 110.1n {vdd})
 rbl sbl bl 1k
 rblb sblb blb 1k
 
 .control
 save vdd sae q
-tran 20p 86n
+tran 20p 126n
 let half = v(vdd)[0]/2
-meas tran sae_one when v(sae)=$&half rise=1 td=65n
-meas tran q_one when v(q)=$&half rise=1 td=65n
-meas tran sae_zero when v(sae)=$&half rise=1 td=75n
-meas tran q_zero when v(q)=$&half fall=1 td=75n
+meas tran sae_one when v(sae)=$&half rise=1 td=105n
+meas tran q_one when v(q)=$&half rise=1 td=105n
+meas tran sae_zero when v(sae)=$&half rise=1 td=115n
+meas tran q_zero when v(q)=$&half fall=1 td=115n
 let rise_ns = 1e9*(q_one - sae_one)
 let fall_ns = 1e9*(q_zero - sae_zero)
 let sense_delay_ns = max(rise_ns, fall_ns)

@@ -14,7 +14,7 @@ set wr_vecnames
 foreach release 44.7n 45.3n
   alterparam trel = $release
   reset
-  tran 20p 270n
+  tran 20p 320n
   let nbias = v(xdut.nbias)
   if $release eq 44.7n
     wrdata wake_before.txt v(vdd) v(clk) v(pd) v(q) v(expect) v(ready) nbias v(bl) v(blb)

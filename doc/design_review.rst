@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by readings that worked concrete cases
 through it and recomputed its budgets. A second reading of the plan added S1 to S3. The review of
-the first landing (commit 761d3ec) and of the plan for the drawn core added F1, F2 and P1 to P5, of
-which P3 and P4 belong to the model and the sequencer and are not listed yet; C1, K1 and L1 were found
-while the core was drawn. The same review found two cases sound, and they were left as they were:
+the first landing (commit 761d3ec) and of the plan for the drawn core added F1, F2 and P1 to P5. C1,
+K1 and L1 were found while the core was drawn, and K2 when the synthesised sequencer replaced its
+stand-in. The same review found two cases sound, and they were left as they were:
 reads of plus and minus 300 mV in the cycle before moved the offset at tt by under 0.1 mV, and
 after a full-swing read at fs the bitlines were 0.00 mV apart at the next clk rise (both on commit
 761d3ec). Each finding below is part of the design, and the last column names the bench or row
@@ -34,8 +34,8 @@ covered yet.
      - Blocker
      - Strobe at 3.7 ns, a DC gain of 6.2 to 9.8 (whole run of commit 3827cce), a latch input
        pair of 3 um2 and regeneration pairs of 2 um2, the gain at t_sae printed at every corner.
-       The budget at each corner is pending.
-     - gain bench (``gain_tsae_vv``), ``offset_sigma``; ``offset_budget`` pending
+       The budget bench prints the latch's share at each corner.
+     - gain bench (``gain_tsae_vv``), ``offset_sigma``, ``offset_budget``
    * - R3
      - sf, 1.62 V, -40 C: a PMOS output equaliser never turns on at a 0.8 V common mode.
      - Serious
@@ -65,15 +65,14 @@ covered yet.
      - copsa_bias raises bias_ok once its diode carries a set part of the nominal current, and the
        synchroniser starts only after bias_ok.
      - wakeup bench (``wakeup_nbias_at_ready``); the sequencer bench with a late or absent bias_ok
-       is pending
+       (``sequencer_bench``)
    * - R7
      - tt, pd rising 1 ns after clk: sae fires on an unbiased preamplifier and q changes with
        ready high.
      - Minor
      - pd clears ready, asserts force and blocks sae_g asynchronously. Only the release is
        synchronised.
-     - stand-in sequencer by construction; the sequencer bench case of pd entry mid-read is
-       pending
+     - the sequencer bench's case of pd entry mid-read (``sequencer_bench``)
    * - R8
      - A whole signoff run was counted at 12 s of model loading a run, which alone fills 30 min.
      - Serious, partly refuted
@@ -108,9 +107,9 @@ covered yet.
      - A sequencer on rising clk edges raises ready about 1 ns into a high phase, which cuts the
        first enabled wordline pulse short.
      - Serious
-     - ready rises only after a falling clk edge, with sae low. The stand-in's flip-flops run on
-       the inverted clock. The SystemVerilog sequencer must keep this rule.
-     - ``wakeup_ready_after_falling_edge`` for both release phases; the sequencer bench is pending
+     - ready rises only after a falling clk edge, with sae low. The sequencer's flip-flops run on
+       the inverted clock.
+     - ``wakeup_ready_after_falling_edge`` for both release phases; ``sequencer_bench``
    * - F1
      - ff: the offset sigma of 4.43 mV from 30 samples was one draw; 300 samples of the same netlist
        gave 4.97 mV, and the extracted core, whose devices are drawn anew, would fail the 5 mV row
@@ -180,3 +179,33 @@ covered yet.
      - The latch pairs drawn mirrored, and the cross-coupled NMOS in four rows with the order of the
        gate buses swapped in the middle two (-0.19 mV).
      - the mean of the 300-sample offset runs; the crossings table
+   * - P3
+     - The model and budget rows carry no samples, so each runs once per corner on the nominal
+       models: a sigma can't come from the run's own offset bisections, and the StrongARM's
+       regeneration pairs have no referral at an operating point.
+     - Serious
+     - The agreement row compares the deterministic sense delay. The model's sigma is the budget's
+       matched-pair expression at that corner's operating point, computed inside the model bench.
+       The regeneration pairs are referred to the latch input by a bisection with a 10 mV source
+       in series with one device's gate, and the latch term was checked once against 300
+       latch-alone samples at ff (``make latch300``).
+     - ``offset_budget``, ``model_delay_agreement``; the latch-alone run in doc/budget.rst
+   * - P4
+     - A synthesised sequencer maps ``sae & ready & ~pd`` to a size-1 and3 of about 0.7 ns at ss
+       into 40 fF, against 0.28 ns for the stand-in's nand3_2 and inv_4, which pushes the sense
+       delay at ss, -40 C towards 1.4 ns.
+     - Serious
+     - The sense-enable gate and driver, the clock-blocking nand, the register clock gate, the
+       precharge and equaliser drivers and the bias buffer are kit cells instantiated by name in
+       rtl/copsa_wake.sv. Synthesis maps only the synchroniser, the count and their glue, and a
+       test checks that the named cells survive mapping.
+     - ``sense_delay``; tests/test_wake_netlist.py
+   * - K2
+     - The stand-in sequencer's kit cells ran from the kit's schematic netlist in every macro bench,
+       since signoff applies a kit cell's ``parasitics`` key only where a deck names the cell, and
+       buf_2 was defined twice in the supply-current deck.
+     - Serious
+     - The synthesised netlist is included by the macro fixture, so its kit cells run from their
+       extracted layouts, each defined once (note on the sequencer's kit cells). The supply current
+       at tt rose from 155.1 to 159.4 uA.
+     - ``active_current``, ``sense_delay``, ``wakeup``

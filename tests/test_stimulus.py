@@ -21,12 +21,12 @@ def test_committed_file_is_current():
 def test_schedule_writes_then_reads_both_patterns():
     generator = load_generator()
     writes, reads, last = generator.schedule()
-    assert [(cycle, value) for cycle, value, _ in writes] == [(6, 1), (7, 0), (24, 1), (25, 0)]
+    assert [(cycle, value) for cycle, value, _ in writes] == [(10, 1), (11, 0), (28, 1), (29, 0)]
     assert writes[0][2] == list(range(0, 16, 2))
     assert len(reads) == 32
-    assert reads[0] == (8, 0, 1) and reads[1] == (9, 1, 0)
-    assert reads[16] == (26, 0, 0) and reads[17] == (27, 1, 1)
-    assert last == 42
+    assert reads[0] == (12, 0, 1) and reads[1] == (13, 1, 0)
+    assert reads[16] == (30, 0, 0) and reads[17] == (31, 1, 1)
+    assert last == 46
 
 
 def test_every_read_has_one_wordline():

@@ -32,7 +32,7 @@ def pwl(name, node, windows):
 def schedule():
     writes = []
     reads = []
-    cycle = 6
+    cycle = 10
     for pattern in ("1010", "0101"):
         bits = [int(pattern[cell % 4]) for cell in range(CELLS)]
         for value in (1, 0):

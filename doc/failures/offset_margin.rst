@@ -170,5 +170,12 @@ was meant to give is not all there at ff. The mean at ss is the decision time of
 millivolts against the 1.2 ns from sae to the bench's reading of q.
 
 The release chain was then shortened to two dlygate4sd3 and one dlymetal6s6s for the active current
-(note on the active current), which releases 0.2 to 0.8 ns earlier at ss, ff and fs. The 300-sample
-runs were not repeated on it; the offset row of the whole CI run stands for it.
+(note on the active current), which releases 0.2 to 0.8 ns earlier at ss, ff and fs. 300 samples at
+ff on that chain (`signoff sim signoff/copsa.toml offset --corner ff --samples 300`, on the work tree
+of the synthesised sequencer, whose changes do not reach the offset bench) gave a sigma of 4.52 mV
+with a mean of -0.26 mV; the ten groups of 30 ranged from 3.78 to 5.13 mV, and the first 30, as CI
+draws them, gave 4.26 mV. The earlier release costs 0.37 mV at ff, and one group of 30 in ten now
+misses the specification's 5 mV. The other corners were not run again. A later release at ff alone
+is out of reach with kit delay cells, since they are slowest at sf, where the chain already releases
+1.2 ns before sae, and a longer chain puts the supply current over its limit (159.4 uA against 160
+uA on the extracted sequencer).

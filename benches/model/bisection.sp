@@ -1,0 +1,25 @@
+* static offset: q is read late, so a slow decision near the threshold does not move it
+let lo = -0.03
+let hi = 0.03
+let mid = 0
+let step = 0
+let qv = -1
+while step < @STEPS@
+  let mid = (lo + hi)/2
+  alterparam vd = $&mid
+  reset
+  save q
+  tran 50p @STOP@n
+  let qv = -1
+  meas tran qv find v(q) at=@READ_AT@n
+  if qv gt half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let offset_mv = 1000*(lo + hi)/2
+let window_mv = 1000*(hi - lo)
+echo "offset_mv = $&offset_mv"
+echo "window_mv = $&window_mv"

@@ -1,0 +1,6 @@
+* preamplifier over the ramp, sense enable held low
+alterparam saeon = 0
+@PREAMP_RUNS@
+* latch and output latch, sense enable on
+alterparam saeon = 1
+@READ_RUNS@

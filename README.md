@@ -5,8 +5,9 @@ Copsa is a low-offset sense-amplifier hard macro for one SRAM column, in SKY130 
 bitlines are precharged to vdd by PMOS devices. A continuous-time NMOS preamplifier with partial
 positive feedback amplifies the bitline differential about eight times, a StrongARM latch decides
 on the sense-enable edge, and an SR latch holds the data until the next read. An NMOS mirror with
-a MOS decoupling capacitor biases the preamplifier from a 10 uA reference current, and a small
-sequencer blocks the clock in power-down and holds q low until the bias and bitlines have settled.
+a MOS decoupling capacitor biases the preamplifier from a 10 uA reference current, and a sequencer
+written in SystemVerilog blocks the clock in power-down and holds q low until the bias and bitlines
+have settled. The datasheet is doc/datasheet.md.
 
 The preamplifier's diode-connected PMOS loads sit in parallel with a cross-coupled PMOS pair of
 K = 0.75 times their W/L. The gain is then about gm_in/(gm_diode(1-K)), while the loop gain of
@@ -45,8 +46,9 @@ decide a few millivolts within 1.2 ns at fs, 1.62 V, 125 C.
 | q | output | read data, held from one sense to the next; low while ready is low |
 | ready | output | high once the wake-up has finished; every wordline must stay low while ready is low |
 
-ready rises on the second clk falling edge after both the release of pd and bias_ok, so the
-first read that it allows has a whole high phase. At 100 MHz the wordline is high from 0.2 ns to
+ready rises on the sixth clk falling edge after both the release of pd and bias_ok (two
+synchroniser stages and a count of four), so the first read that it allows has a whole high
+phase. At 100 MHz the wordline is high from 0.2 ns to
 3.5 ns after clk rises.
 
 ## Results

@@ -10,23 +10,29 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 POINT = re.compile(r"^(transistor|model)_delay_([pm])(\d+(?:p\d+)?)mv_ns$")
 MARKER = re.compile(r"^@(run|table (\w+))\s*$")
-SOURCES = {"layout": "extracted core", "schematic": "schematic"}
 
-# rows of the electrical table: row, parameter, conditions, source where signoff's netlist column can't say
+# rows of the electrical table: row, parameter, conditions, what was simulated (signoff's netlist column
+# names the configuration's kind, not whether a drawn cell ran as its extraction)
+EXTRACTED = "extracted core"
 ELECTRICAL = [
-    ("read_pattern_all_corners", "wrong reads of a 1010 and 0101 pattern", "16-cell column, 32 reads", None),
-    ("offset_sigma", "offset sigma, no trim", "30 samples a corner", None),
-    ("read_35mv", "wrong reads at 35 mV", "both polarities, 30 samples a corner", None),
-    ("sense_delay", "sense delay, sae to q", "35 mV, ss, 1.62 V, -40 C and 125 C", None),
-    ("preamp_gain", "preamplifier differential gain", "operating point, 30 samples a corner", None),
-    ("preamp_hysteresis", "preamplifier hysteresis", "DC trip points up and down, 30 samples a corner", None),
-    ("preamp_headroom", "input pair Vds less Vdsat", "operating point, 30 samples a corner", None),
-    ("wakeup", "wake-up, pd release to first correct read", "both clk phases", None),
-    ("wakeup_nbias_at_ready", "nbias error when ready rises", "against its final value", None),
-    ("powerdown_current", "power-down current, vdd pin", "ff, 1.98 V, 125 C, clk running", None),
-    ("active_current", "supply current, vdd pin", "tt, 1.8 V, 27 C, alternating data at 100 MHz", None),
-    ("offset_budget", "offset budget", "matched-pair expression at each corner", "expression at the schematic operating point"),
-    ("model_delay_agreement", "model against transistors, sense delay", "2 to 200 mV, both polarities", "model and extracted core"),
+    ("read_pattern_all_corners", "wrong reads of a 1010 and 0101 pattern", "16-cell column, 32 reads", EXTRACTED),
+    ("offset_sigma", "offset sigma, no trim", "30 samples a corner", EXTRACTED),
+    ("read_35mv", "wrong reads at 35 mV", "both polarities, 30 samples a corner", EXTRACTED),
+    ("sense_delay", "sense delay, sae to q", "35 mV, ss, 1.62 V, -40 C and 125 C", EXTRACTED),
+    ("model_sense_delay_35mv", "sense delay, sae_g to q, model", "35 mV, ss, 1.62 V, -40 C and 125 C",
+     "model fitted on the extracted core"),
+    ("preamp_gain", "preamplifier differential gain", "operating point, 30 samples a corner", "schematic"),
+    ("preamp_hysteresis", "preamplifier hysteresis", "DC trip points up and down, 30 samples a corner",
+     "schematic"),
+    ("preamp_headroom", "input pair Vds less Vdsat", "operating point, 30 samples a corner", "schematic"),
+    ("wakeup", "wake-up, pd release to first correct read", "both clk phases", EXTRACTED),
+    ("wakeup_nbias_at_ready", "nbias error when ready rises", "against its final value", EXTRACTED),
+    ("powerdown_current", "power-down current, vdd pin", "ff, 1.98 V, 125 C, clk running", EXTRACTED),
+    ("active_current", "supply current, vdd pin", "tt, 1.8 V, 27 C, alternating data at 100 MHz", EXTRACTED),
+    ("offset_budget", "offset budget", "matched-pair expression at each corner",
+     "expression at the schematic operating point"),
+    ("model_delay_agreement", "model against transistors, sense delay", "2 to 200 mV, both polarities",
+     "model and extracted core"),
 ]
 
 
@@ -104,13 +110,15 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def limits(path):
-    try:
-        with open(path, "rb") as handle:
-            specs = tomllib.load(handle).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: cannot read ({error})") from None
-    return {spec["name"]: spec for spec in specs}
+def limits(paths):
+    specs = {}
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                specs.update({spec["name"]: spec for spec in tomllib.load(handle).get("spec", [])})
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: cannot read ({error})") from None
+    return specs
 
 
 def limit_text(spec):
@@ -130,9 +138,6 @@ def electrical(values, specs):
         entries = values[name]
         numbers = [entry["value"] for entry in entries]
         typical = [entry["value"] for entry in entries if entry["where"].split(",")[0].split()[0] == "tt"]
-        if source is None:
-            kinds = sorted({SOURCES.get(entry["netlist"], entry["netlist"]) for entry in entries})
-            source = " and ".join(kinds)
         spec = specs.get(name, {})
         rows.append([parameter, conditions, number(min(numbers)), number(typical[0]) if typical else "",
                      number(max(numbers)), limit_text(spec), entries[0]["unit"], source])
@@ -174,7 +179,8 @@ def budget_table(budget):
     names = [("input_vth_mv", "input pair, threshold"), ("input_beta_mv", "input pair, beta"),
              ("load_vth_mv", "diode loads, threshold"), ("load_beta_mv", "diode loads, beta"),
              ("cross_vth_mv", "cross-coupled pair, threshold"), ("cross_beta_mv", "cross-coupled pair, beta"),
-             ("latch_mv", "latch over the gain at t_sae"), ("gain_tsae_vv", "gain at t_sae (V/V)"),
+             ("latch_mv", "latch, at its own input"), ("gain_tsae_vv", "gain at t_sae (V/V)"),
+             ("latch_referred_mv", "latch over the gain at t_sae"),
              ("offset_sigma_mv", "total")]
     rows = []
     for name, label in names:
@@ -249,7 +255,7 @@ def plots(folder, offsets, points):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
         data, _, sigma = statistics(offsets[corner], "offset_mv")
-        axes.hist(data, bins=12, range=(-12, 12), histtype="step", label=f"{corner}, sigma {sigma:.2f} mV")
+        axes.hist(data, bins=16, range=(-16, 16), histtype="step", label=f"{corner}, sigma {sigma:.2f} mV")
     axes.set_xlabel("offset (mV)")
     axes.set_ylabel("samples")
     axes.legend(fontsize=7)
@@ -258,17 +264,18 @@ def plots(folder, offsets, points):
     plt.close(figure)
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
         differentials = sorted(millivolts for millivolts in points[corner] if millivolts > 0)
         for sign, style in ((1, "-"), (-1, ":")):
             xs = [millivolts for millivolts in differentials if sign * millivolts in points[corner]]
-            line, = axes.plot(xs, [points[corner][sign * x]["transistor"] for x in xs], style, marker="o",
-                              markersize=3, label=f"{corner} extracted" if sign > 0 else None)
+            axes.plot(xs, [points[corner][sign * x]["transistor"] for x in xs], style, marker="o",
+                      markersize=3, color=colour, label=f"{corner} extracted" if sign > 0 else None)
             axes.plot(xs, [points[corner][sign * x]["model"] for x in xs], style, marker="x", markersize=4,
-                      color=line.get_color(), alpha=0.6)
+                      color=colour, alpha=0.6)
     axes.set_xscale("log")
     axes.set_xlabel("bitline differential (mV); dotted: negative")
-    axes.set_ylabel("sae to q (ns); x: model")
+    axes.set_ylabel("sae_g to q (ns); x: model")
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(folder / "delay.png")
@@ -284,10 +291,10 @@ def error_plot(folder, model):
     for corner in CORNERS:
         pairs = sorted((float(name[len("error_prob_"):-2].replace("p", ".")), value)
                        for name, value in model[corner][0].items() if name.startswith("error_prob_"))
-        axes.plot([x for x, _ in pairs], [max(value, 1e-30) for _, value in pairs], marker="o", markersize=3,
+        axes.plot([x for x, _ in pairs], [max(value, 1e-20) for _, value in pairs], marker="o", markersize=3,
                   label=corner)
     axes.set_yscale("log")
-    axes.set_ylim(1e-30, 1)
+    axes.set_ylim(1e-20, 1)
     axes.set_xlabel("bitline differential (mV)")
     axes.set_ylabel("read-error probability")
     axes.legend(fontsize=7)
@@ -348,7 +355,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="signoff's folder of a whole run, build/signoff/copsa")
     parser.add_argument("--label", required=True, help="which run, as the datasheet names it")
     parser.add_argument("--template", default="doc/datasheet.in.md")
-    parser.add_argument("--limits", default="signoff/copsa.limits.toml")
+    parser.add_argument("--limits", nargs="+", default=["signoff/copsa.limits.toml", "signoff/copsa.toml"],
+                        help="the files whose [[spec]] rows give the limits")
     parser.add_argument("--output", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/datasheet")
     parser.add_argument("--no-plots", action="store_true")

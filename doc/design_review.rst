@@ -118,8 +118,9 @@ covered yet.
      - The output equaliser released about 1.2 to 2.5 ns after clk rise by kit delay cells, a
        larger latch, its pairs at L = 0.35 um; the attempts and their figures are in the note on
        the offset margin. At 300 samples on the extracted core of commit 9a38005 the
-       sigma was 3.44 to 4.15 mV, over 4.0 mV at ff only, so the aim stays pending; the release
-       chain was shortened after that run for the active current.
+       sigma was 3.44 to 4.15 mV, over 4.0 mV at ff only. The release chain was shortened after
+       that run for the active current, and 300 samples at ff on it gave 4.52 mV (commit 938794a),
+       so the aim stays pending.
      - ``make offset300`` (outside CI), ``offset_sigma`` on the extracted core
    * - F2
      - tt, clk high: the sense path loads each bitline with about 250 fF in differential mode and

@@ -172,7 +172,7 @@ millivolts against the 1.2 ns from sae to the bench's reading of q.
 The release chain was then shortened to two dlygate4sd3 and one dlymetal6s6s for the active current
 (note on the active current), which releases 0.2 to 0.8 ns earlier at ss, ff and fs. 300 samples at
 ff on that chain (`signoff sim signoff/copsa.toml offset --corner ff --samples 300`, on the work tree
-of the synthesised sequencer, whose changes do not reach the offset bench) gave a sigma of 4.52 mV
+that became commit 938794a, whose sequencer changes do not reach the offset bench) gave a sigma of 4.52 mV
 with a mean of -0.26 mV; the ten groups of 30 ranged from 3.78 to 5.13 mV, and the first 30, as CI
 draws them, gave 4.26 mV. The earlier release costs 0.37 mV at ff, and one group of 30 in ten now
 misses the specification's 5 mV. The other corners were not run again. A later release at ff alone

@@ -53,14 +53,16 @@ phase. At 100 MHz the wordline is high from 0.2 ns to
 
 ## Results
 
-Figures from the whole `.ci/run` of commit 4373174 in a clean clone with an empty HOME (25 December
+Figures from the whole `.ci/run` of commit 938794a in a clean clone with an empty HOME (25 December
 2026, signoff 1.6c), at the corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff
 (1.98 V, 125 C), sf (1.62 V, -40 C) and fs (1.98 V, 125 C), with 30 fixed-seed mismatch samples
 where a row asks for them. Worst is the worst corner or sample against the limit. The transient
 rows (read pattern, offset, read35, delay, wake-up, currents) simulate copsa_core as its Magic
-extraction (capacitance only) and the kit's standard cells as their extracted layouts. The gain,
-headroom and hysteresis rows probe devices, so they run on the schematic preamplifier and latch,
-as the specification names the gain row.
+extraction (capacitance only), and the kit's standard cells, the sequencer's included, as their
+extracted layouts. The gain, headroom and hysteresis rows probe devices, so they run on the
+schematic preamplifier and latch, as the specification names the gain row. The budget is an
+expression evaluated at the schematic operating point, and the model's rows come from the model
+fitted on the extracted core.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -68,32 +70,47 @@ as the specification names the gain row.
 | read_pattern_all_corners, wrong reads of 32 | 0 | 0 | every corner |
 | offset_sigma, extracted core | 5 mV | 4.26 mV (3.78 to 4.26) | ff |
 | read_35mv, wrong reads, extracted core | 0 | 0 | every sample |
-| sense_delay, sae to q at 35 mV, extracted core | 1.5 ns | 1.11 ns (0.98 at 125 C) | ss, -40 C |
+| sense_delay, sae to q at 35 mV, extracted core | 1.5 ns | 1.17 ns (1.03 at 125 C) | ss, -40 C |
 | preamp_gain, schematic | 5 to 15 V/V | 5.90 to 9.78 V/V | sf |
 | preamp_hysteresis, schematic | 0.5 mV | 0.117 mV | ff |
 | preamp_headroom, input pair Vds less Vdsat, schematic | 0.05 V | 0.061 V | sf |
-| wakeup | 150 ns | 44.5 ns | ss |
+| wakeup | 150 ns | 84.6 ns | ss |
 | wakeup_reads_after_ready | 0 | 0 | every corner |
-| wakeup_nbias_at_ready | 1% | 0.23% | fs |
-| wakeup_bitlines_settled | 5 mV | 0.10 mV | tt |
+| wakeup_nbias_at_ready | 1% | 0.07% | ff |
+| wakeup_bitlines_settled | 5 mV | 0.11 mV | tt |
 | wakeup_ready_after_falling_edge | 1 | 1 | every corner |
-| powerdown_current | 2 uA | 1.40 uA | ff |
-| active_current | 160 uA | 155.1 uA | tt |
+| powerdown_current | 2 uA | 1.41 uA | ff |
+| active_current | 160 uA | 159.4 uA | tt |
 | active_reads | 0 | 0 | tt |
+| offset_budget, matched-pair expression | 5 mV | 3.47 mV (3.24 to 3.47) | sf |
+| model_delay_agreement, model against the extracted core | 15% | 5.88% (2.33 to 5.88) | ss |
+| sequencer_bench, failed checks of 2942 | 0 | 0 | Icarus |
+| sequencer_reset, unknown outputs | 0 | 0 | Icarus |
+| sequencer_route, violations after detailed routing | 0 | 0 | stock flow |
+| sequencer_setup_slow, sequencer_hold_slow | 0 ns | 0.061 ns, 0.583 ns | ss, 1.60 V, -40 C Liberty, 5% derate |
+| sequencer_setup_fast, sequencer_hold_fast | 0 ns | 0.347 ns, 0.103 ns | ff, 1.95 V, -40 C Liberty, 5% derate |
 | q_no_glitch_hot_low_supply (project row) | 160 mV | 0.95 mV | fs, 1.62 V, 125 C |
+| model_sense_delay_35mv (project row), sae_g to q, model | 1.5 ns | 0.894 ns (0.770 at 125 C) | ss, -40 C |
 | offset_sigma_stretch (gates nothing) | 3 mV | 4.26 mV, missed | ff |
-| sense_delay_stretch (gates nothing) | 1 ns | 1.11 ns, missed | ss, -40 C |
+| sense_delay_stretch (gates nothing) | 1 ns | 1.17 ns, missed | ss, -40 C |
 
-The offset sigma of that run was 3.94 mV at tt, 3.81 at ss, 4.26 at ff, 3.78 at sf and 4.01 at fs,
-each from 30 samples. The offset budget, the model's agreement and the sequencer's rows are not built
-yet and stand open in `signoff/pending`; signoff ended SIGNOFF OPEN for the macro and SIGNOFF PASS for
-the drawn core.
+signoff ended SIGNOFF PASS for the macro and for the drawn core. The run took 1535 s on 8 cores, of
+which signoff reported 955 s for the macro's rows and 564 s for its faults. Each planted fault was
+caught: the cross-coupled pair wider than the diode loads failed preamp_hysteresis with 2.5 to
+21.9 mV over the 150 samples, the sequencer that ends its count one edge early failed
+sequencer_bench with 12 failed checks, the output latch's statb pull-up drawn ten times too long
+failed model_sense_delay_35mv with 2.10 ns at ss, -40 C (1.82 ns at 125 C), and the cross-coupled load
+gate strapped to its own drain in the layout failed LVS of the drawn core. `signoff/pending` still
+lists the 300-sample offset aim of the architecture at ff, which is not a row of the specification
+(below).
 
-In the same run the planted preamplifier fault (a cross-coupled pair wider than the diode loads) failed
-preamp_hysteresis with 2.5 to 21.9 mV over the 150 samples, and the planted layout fault (a cross-coupled load gate strapped to its own drain)
-failed LVS of the drawn core (three load devices against four), as they must.
+The sense delay rose from 1.11 ns to 1.17 ns at ss, -40 C and the supply current from 155.1 uA to
+159.4 uA when the sequencer's kit cells began to run from their extracted layouts, which the stand-in
+sequencer's never did (note on the sequencer's kit cells). The wake-up is 40 ns longer than on the
+stand-in, by the count of four clk cycles that lets nbias and the bitlines settle.
 
-Other figures of the same run, at the first mismatch sample of each corner. The gain at t_sae is
+Other figures of the same run (the same at this precision as in the run of commit 4373174, since
+neither the blocks nor their benches changed), at the first mismatch sample of each corner. The gain at t_sae is
 reached by sae from the bitline differential ramped over the wordline window (0.2 ns to 3.5 ns
 after clk rises), as in a real read, on the extracted core. The bitline capacitance is the load
 that the sense path puts on each bitline with clk high, 16-cell column included, from an .ac run at
@@ -132,10 +149,16 @@ was shortened for the active current and has not had a 300-sample run:
 | sf | 3.64 | +1.63 | 2.92 to 4.34 | 3.17 |
 | fs | 3.90 | -0.23 | 2.83 to 4.51 | 3.15 |
 
-The aim was met at every corner but ff, where the gain reached by t_sae is lowest, and 4.15 mV stays
-unmet after the recorded attempts (the equaliser's release, the latch's size and channel length, a
-standard-threshold latch input pair), listed in `signoff/pending`. The specification's 5 mV row holds
-on every group of 30, the worst at ff with 4.83 mV.
+The aim was met at every corner but ff, where the gain reached by t_sae is lowest. On the present,
+shorter chain, 300 samples at ff (`signoff sim signoff/copsa.toml offset --corner ff --samples 300`
+on the work tree that became commit 938794a, whose sequencer changes do not reach the offset bench) gave 4.52
+mV with a mean of -0.26 mV. Its ten groups of 30 ranged from 3.78 to 5.13 mV, and the first 30, as CI
+draws them, gave 4.26 mV, the figure of the offset_sigma row. The earlier release cost 0.37 mV there,
+and one group of 30 in ten misses the specification's 5 mV, so the row holds on its fixed draw with
+less margin than the aim asked for. The other corners were not run again on the present chain. The
+aim stays unmet after the recorded attempts (the equaliser's release, the latch's size and channel
+length, a standard-threshold latch input pair; note on the offset margin) and is listed in
+`signoff/pending`.
 
 The mean is the offset of the bench with no mismatch, and at ss it comes from the decision time, not
 from the circuit's balance. The bench reads q 1.2 ns after sae, just before clk falls, and q holds
@@ -169,6 +192,103 @@ Every figure there meets its row. The offset is the one with no mismatch, and it
 at every crossing, with a sense delay of 1.12 ns or less.
 
 Rows and parts not met or not built yet stand in `signoff/pending`, which CI prints.
+
+## Offset budget
+
+The `budget` bench (copsa/budget.py, doc/budget.rst) evaluates the matched-pair expression of "CMOS
+voltage amplifiers", section 3.1.4, at each corner's operating point on the schematic blocks. The
+threshold constants are the PDK's own mismatch constants of the continuous models that every bench
+simulates. Those models carry no beta mismatch, so the beta terms use the per-bin toxe mismatch of
+the PDK's binned models, since beta goes as 1/toxe. The loads are referred to the input by
+gm_load/gm_in, which weights the cross-coupled pair by K. The StrongARM's regeneration pairs are off
+at any operating point, so each is referred to the latch input by two bisections with a 10 mV source
+in series with one device's gate, and the latch term is divided by the gain that the preamplifier
+reaches by t_sae from the ramped bitline signal.
+
+| Corner | Budget (mV) | Simulated sigma, 30 samples (mV) | Budget below simulation | Latch over gain at t_sae (mV) | Gain at t_sae (V/V) |
+|---|---|---|---|---|---|
+| tt | 3.26 | 3.94 | 17% | 0.90 | 4.07 |
+| ss | 3.24 | 3.81 | 15% | 0.79 | 4.41 |
+| ff | 3.42 | 4.26 | 20% | 1.27 | 3.44 |
+| sf | 3.47 | 3.78 | 8% | 1.26 | 2.78 |
+| fs | 3.35 | 4.01 | 17% | 1.28 | 3.36 |
+
+Figures from the run of commit 938794a. The budget lies 8 to 20% below the simulated sigma, within
+the 25% that the expression is trusted to. The gap follows the one thing the expression leaves out:
+the preamplifier's own mismatch is amplified from the equaliser's release as a step, while the
+bitline signal only ramps in, so by t_sae a mismatch has seen more gain than the signal. The bench
+prints the ratio of the two gains (static_gain_tsae_vv against gain_tsae_vv): 1.39 at tt, 1.53 at ff
+and 1.19 at sf in the same order as the gaps. With the preamplifier's terms scaled by that whole ratio
+the bench prints 4.44 mV at tt and 5.01 mV at ff (offset_sigma_tsae_mv, not gated), an upper bound,
+since the latch goes on integrating after t_sae.
+
+The latch term was checked once outside CI against the latch alone: `make latch300`, 300 fixed-seed
+samples (seeds 1 to 300) at ff, gave a sigma of 4.39 mV and a mean of +0.35 mV, against the budget's
+latch term of 4.28 mV in threshold mismatch, which is all that the samples vary (4.36 mV with beta).
+That run was made on the work tree that became commit 938794a, in 608 s of CPU.
+
+## Sense-path model
+
+model/copsa_sense_model.sv is a real-number SystemVerilog model of copsa_core with its output latch
+(doc/model.rst). The input-referred offset has a mean and a sigma, the preamplifier is a first-order
+stage of gain g and time constant tau released by eq, the latch decides the sign of the preamplifier
+output v at the rise of sae_g after t0 + tau_l ln(V1/|v|), and q follows after the output latch's set
+or reset delay. The `model` bench (copsa/model.py) fits these at each corner from short transients of
+the extracted core in the same run: the mean from a bisection that reads q late enough to measure
+the static offset, the sigma from the offset budget at that corner, the gain and time constant from
+the preamplifier's response to plus and minus 15 mV, and the latch's delays from 28 reads around
+the threshold. It then compares the model's sae_g-to-q delay with the extracted core's at 2, 5, 10,
+20, 35, 70 and 200 mV in both polarities, which the fit does not use, and prints the read-error
+probability.
+
+| Corner | Largest delay gap | Gain (V/V) | Time constant (ns) | t0 (ns) | tau_l (ns) | V1 (mV) | Set, reset delay (ns) | Read-error probability at 10 mV | at 35 mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.3% | 9.98 | 2.97 | 0.137 | 0.044 | 624 | 0.19, 0.30 | 0.011 | 1.5e-17 |
+| ss | 5.9% | 10.25 | 2.63 | 0.169 | 0.176 | 705 | 0.31, 0.47 | 0.67 | 2.1e-9 |
+| ff | 3.7% | 8.37 | 3.40 | 0.138 | 0.033 | 274 | 0.14, 0.23 | 0.017 | 1.7e-14 |
+| sf | 4.3% | 7.62 | 2.17 | 0.150 | 0.138 | 590 | 0.28, 0.42 | 0.051 | 9.6e-17 |
+| fs | 4.0% | 6.92 | 2.70 | 0.169 | 0.033 | 398 | 0.16, 0.26 | 0.012 | 3.7e-16 |
+
+Figures from the run of commit 938794a; the delays at each point are in the datasheet. At ss, -40 C
+the error probability at small differentials is high because a read of a few millivolts decides
+after q is read at 100 MHz, not because of the offset. For latch inputs under about 4 to 12 mV at tt,
+ff and fs the output latch's first set or reset falls short (q moves by about 0.3 V and back) and q
+switches later, so the model carries a slower branch below that input; without it the gap at fs was
+23% at 2 mV. The model bench takes about 110 s of CPU a corner.
+
+## Wake-up sequencer
+
+rtl/copsa_wake.sv is the sequencer. The gates that the analog timing rests on are kit cells
+instantiated by name: the clock-blocking nand2_1 (clk ahead of every flip-flop, blocked by the raw
+pd), the sense-enable nand3_2 and inv_4, the precharge driver nand2_2, the equaliser's release chain,
+the bias buffer, the ready buffer and the or2_1 that stops the register clock once ready is high.
+Synthesis maps only the two-stage synchroniser of bias_ok, the count of four clk falling edges, ready
+and their glue. `make wake` runs yosys on the source with the PDK's typical Liberty and types the
+result out as build/wake/copsa_wake.spice (copsa/wake_netlist.py), which the macro fixture includes,
+so every transistor bench runs the SystemVerilog's own gates. tests/test_wake_netlist.py checks that
+the named cells survive mapping.
+
+| Instance | Cell | Function |
+|---|---|---|
+| xpdb | inv_2 | pd_n, for the gates and the flip-flops' asynchronous resets |
+| xclkgate | nand2_1 | clkn_g = not(clk and pd_n), the only gate that sees clk in power-down |
+| xprecharge | nand2_2 | pre_n, low while clk is low |
+| xeqin, xeqd1 to xeqd3, xequalise | inv_1, 2 dlygate4sd3_1, dlymetal6s6s_1, nand2_1 | eq, released 1.2 to 2.5 ns after clk rises |
+| xsaenand, xsaedrive | nand3_2, inv_4 | sae_g = sae and ready and not pd |
+| xgclk | or2_1 | register clock, held high once ready is high |
+| xready, xbias | buf_2, buf_1 | ready pin, pd_bias |
+| synthesised | 5 dfrtp_1 and 5 gates | synchroniser, count of N = 4, ready, force = not(ready and pd_n) |
+
+benches/sequencer holds a self-checking Icarus bench of the source around the sense-path model
+(release of pd at both clk phases, pd entry in the middle of a read, bias_ok late, absent, or dropping
+before ready, sae blocked before ready, ready only after N counted falling edges with clk and sae
+low, correct data once ready) and a reset test that fails on any unknown output
+(copsa/sequencer_sim.py). copsa/sequencer_flow.py runs the stock OpenROAD flow on the source
+(flow/copsa_wake) with the PDK's ss 1.60 V, -40 C and ff 1.95 V, -40 C Liberty as its slow and fast
+corners, then times the routed design in OpenSTA one corner at a time with a 5% derate. The named
+cells are marked dont_touch for the flow, and the clock tree is built on the register clock alone,
+because the tree builder otherwise rewired the precharge and equaliser cells. The flow takes about a
+minute.
 
 ## Layout
 
@@ -213,34 +333,50 @@ the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/p
 SIGNOFF OPEN. signoff/copsa.toml holds the specification's rows for the macro and
 signoff/copsa_core.toml the drawn core's DRC, LVS, extraction and own row; `make test` runs both.
 
+signoff applies a kit cell's `parasitics = "c"` only where a deck or a fixture that it includes names
+the cell. The children of a project schematic come from the PDK's schematic netlist instead, so the
+sequencer's netlist is included by the macro fixture rather than listed as a cell, and its kit cells
+run from their extracted layouts like every other kit cell of the benches.
+
 ## Use
 
-On a fresh machine with ngspice, Magic, netgen, the sky130A PDK under `$PDK_ROOT`, signoff, Python 3
-with numpy, pytest and klayout, and make:
+On a fresh machine with ngspice, Magic, netgen, Icarus Verilog, yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, signoff, Python 3 with
+numpy, pytest and klayout, and make:
 
     make read        # the main job: 1010 and 0101 written into the column and read back at tt
     make test        # the pytest tests, the open items of signoff/pending, then both signoff runs
     make gds         # build/gds/copsa_core.gds from layout/copsa_core.py
+    make wake        # build/wake/copsa_wake.spice, synthesised from rtl/copsa_wake.sv
     make plot        # doc/copsa_core_layout.png from the GDS
     make offset300   # outside CI: 300 offset samples at every corner, about 70 minutes on 8 cores
+    make latch300    # outside CI: 300 samples of the latch alone at ff, about 11 minutes on one core
     make crossings   # outside CI: the crossings table in build/crossings/table.md
+    make datasheet RUN="..."   # doc/datasheet.md and its plots from the whole run in build/signoff/copsa
 
 `make read` prints the wrong reads (`errors`), the reads judged (`reads`) and the least margin of
 q from half the supply. `make test` is the test command that CI runs: `.ci/run` installs what it
-uses (make from Debian, pytest, numpy and klayout from PyPI) and then calls it.
+uses (make from Debian, pytest, numpy and klayout from PyPI) and then calls it. The datasheet's
+plots need matplotlib from PyPI, which CI does not install.
+
+doc/datasheet.md is generated by copsa/datasheet.py from doc/datasheet.in.md and the figures of a
+whole signoff run (spec/values.csv and the benches' printed figures); the committed one names its run.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | the macro's blocks, one hand-written SPICE subcircuit a file |
+| `cells/` | the macro's analog blocks, one hand-written SPICE subcircuit a file |
+| `rtl/` | the wake-up sequencer in SystemVerilog |
+| `model/` | the real-number SystemVerilog model of the sense path and its own testbench |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the sequencer |
 | `layout/` | the klayout.db script that draws copsa_core, and the script that plots it |
 | `column/` | bench equipment: the 6T bitcell, the 16-cell column with wordline drivers gated by ready, the write driver |
 | `benches/` | plain ngspice decks, one a row, and their fixtures |
-| `copsa/` | waveform measurements run after a deck (read errors, wake-up), and the crossings runner |
+| `copsa/` | waveform measurements run after a deck, the budget, model and sequencer command benches, the sequencer's netlist writer, the crossings runner and the datasheet generator |
 | `tests/` | pytest tests, planted faults under `tests/faults/` |
 | `signoff/` | the signoff configurations of the macro and of the drawn core, the locked limits and the pending list |
-| `doc/` | design review table, notes on design failures, the layout plot |
+| `doc/` | the datasheet and its plots, design review table, notes on design failures, the budget and the model, the layout plot |
 
 ## Run time
 
@@ -265,7 +401,17 @@ core and the kit cells extracted made the macro's benches two to four times slow
 | gain | tt | 6.4 | 150 |
 | hysteresis | tt | 11.8 | 150, and 150 more for the planted fault |
 | core (signoff/copsa_core.toml) | tt | 8.9 | 3 |
+| budget | each corner | 20 to 25 | 5 |
+| model (with the budget inside it) | each corner | 108 to 115 | 5, and 2 more at ss for its project row |
+| sequencer_sim | none | a few | 1 |
+| sequencer_flow | none | about 60 s of wall time on 2 threads | 1 |
 
-The whole `.ci/run` of commit 4373174 in a clean clone, with an empty HOME, took 872 s on 8 cores
-(it prints its own time), of which signoff reported 723 s for the macro's rows and 138 s for its
-fault. The pytest tests take about 5 s.
+The macro's benches were measured before the wake-up grew by the count of four cycles; read_pattern,
+wakeup and delay now simulate 40 ns more (466 ns, 320 ns and 126 ns) and were not measured again. The
+budget and model figures are the CPU times that the model bench prints (cpu_s) and those of the
+budget's runs while it was written, and the flow's is its wall time then.
+
+The whole `.ci/run` of commit 938794a in a clean clone, with an empty HOME, took 1535 s on 8 cores
+(it prints its own time), of which signoff reported 955 s for the macro's rows and 564 s for its three
+faults, against 872 s for commit 4373174 before the budget, the model and the sequencer. The pytest
+tests take about 5 s.

@@ -70,15 +70,15 @@ q is 1 when blb is pulled below bl.
 ## Read timing
 
 ```
-            0     0.2                    3.5 3.7          5.0            10 ns
- clk     ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____________/~~~
- pre_n   ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____________/~~~   precharge while low
- eq      ~~~~~~~~~~~~~~~~\_________________________________/~~~~~~~~~~~~~~~~   released 1.2 to 2.5 ns after clk
- wordline ______/~~~~~~~~~~~~~~~~~~~~~~~~~\____________________________________
- bl - blb  ------\__ramp over the window__/-----------\___(precharge)__________
- sae     ______________________________________/~~~~~~~\______________________
- q       =============================================X====== new data ========
-                                              |<-->| sense delay
+               0               1.6                3.5            5.0 ns
+                 0.2                                3.7
+clk       _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________
+pre_n     _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________   precharge while low
+eq        ~~~~~~~~~~~~~~~~~~~~~\_________________________________/~~~~~~~~~~~~~~   released 1.2 to 2.5 ns after clk
+wordline  _______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____________________________
+sae       __________________________________________/~~~~~~~~~~~~\______________
+bl - blb  -------.................................===============---------------   ramps while the wordline is high
+q         ============================================XXXXXX####################   new data within the sense delay
 ```
 
 The precharge and the output equaliser act while clk is low. The differential that the cell
@@ -135,11 +135,13 @@ corner's operating point.
 
 ## Sense delay against bitline differential
 
-The sense delay runs from the rise of sae to q crossing half the supply, on the extracted core,
-with the differential ramped over the wordline window. The model is the real-number SystemVerilog
-model, whose offset, gain, time constant and delays come from simulations of the same corner in the
-same run; it reads as t_sae-to-q = t0 + tau_l ln(V1/|v|) + t_sr for a preamplifier output v at
-t_sae.
+The delay runs from the rise of sae_g, the latch's sense enable, to q crossing half the supply, on
+the extracted core with no mismatch, with the differential ramped over the wordline window. The
+sense_delay row above runs from the macro's sae pin and so includes the sense-enable gate. The model is the
+real-number SystemVerilog model, whose offset, gain, time constant and delays come from simulations
+of the same corner in the same run, at other differentials than these; it reads as
+t0 + tau_l ln(V1/|v|) plus the output latch's delay, for a preamplifier output v at t_sae. A negative
+differential reads a 0.
 
 @table delay
 

@@ -16,8 +16,8 @@ set_load 0.010 [get_ports {eq force pd_bias}]
 set_output_delay 1.0 -clock clk [get_ports {ready force}]
 
 # sae to sae_g
-# The sense-enable gate is part of the 1.5 ns from sae to q, and the stand-in's nand3_2 and
-# inv_4 took 0.28 ns at ss into 40 fF.
+# The sense-enable gate is part of the 1.5 ns from sae to q. Its nand3_2 and inv_4 take about
+# 0.28 ns at ss into 40 fF, where a mapped and3_1 would take about 0.7 ns.
 set_max_delay 0.5 -from [get_ports sae] -to [get_ports sae_g]
 
 # bias_ok

@@ -25,7 +25,6 @@ READ_AFTER_SAE = 1.2e-9
 READ_MV = 10.0
 T_SAE = 4.7e-9
 
-NGSPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 NGSPICE_TIMEOUT = 1800
 
 
@@ -378,7 +377,6 @@ def run_ngspice(workdir, name, text, wanted):
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(text)
-    (workdir / ".spiceinit").write_text(NGSPICE_INIT)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
                                 text=True, timeout=NGSPICE_TIMEOUT)
@@ -594,6 +592,11 @@ def evaluate(env=None, workdir=None):
     workdir = Path(workdir or env.get("SIGNOFF_DIR") or "")
     if not str(workdir) or not workdir.is_dir():
         raise BudgetError(f"no work folder {workdir}")
+
+    # ngspice's start-up file (one thread, the PDK's compatibility mode) is signoff's, as for the model
+    # bench's decks run in the same folder
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise BudgetError("SPICE_USERINIT_DIR is not set: run under signoff, which writes ngspice's start-up file")
     process = env["SIGNOFF_PROCESS"].lower()
     if process not in ("tt", "ss", "ff", "sf", "fs"):
         raise BudgetError(f"process {process} has no per-bin model files")

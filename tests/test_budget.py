@@ -384,6 +384,10 @@ def test_a_missing_environment_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(BudgetError):
         budget.evaluate({"SIGNOFF_HEADER": str(tmp_path / "h"), "SIGNOFF_NETLIST": str(tmp_path / "n"),
                          "SIGNOFF_PROCESS": "tt", "SIGNOFF_DIR": str(tmp_path)})
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(BudgetError, match="SPICE_USERINIT_DIR"):
+        budget.evaluate({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_PROCESS": "tt",
+                         "SIGNOFF_DIR": str(tmp_path)})
     for key in list(os.environ):
         if key.startswith("SIGNOFF_"):
             monkeypatch.delenv(key)

@@ -254,7 +254,9 @@ the error probability at small differentials is high because a read of a few mil
 after q is read at 100 MHz, not because of the offset. For latch inputs under about 4 to 12 mV at tt,
 ff and fs the output latch's first set or reset falls short (q moves by about 0.3 V and back) and q
 switches later, so the model carries a slower branch below that input; without it the gap at fs was
-23% at 2 mV. The model bench takes about 110 s of CPU a corner.
+23% at 2 mV. The model bench takes about 110 s of CPU a corner. One run at tt with 125 C, a crossing
+and not a corner of the agreement row, gave 18.9% at +2 mV, where the transistors missed the first try
+and the model did not; it is listed in `signoff/pending` (note on the model at that crossing).
 
 ## Wake-up sequencer
 

@@ -10,9 +10,9 @@ foreach polarity 1 -1
   let vdv = 0.01*$polarity
   alterparam vd = $&vdv
   reset
-  tran 50p 5n
+  tran 50p 4.5n
   let out = v(xcore.outp) - v(xcore.outn)
-  meas tran odt find out at=4.7n
+  meas tran odt find out at=4.45n
   let swing = swing + $polarity*odt
 end
 * reads of plus and minus 10 mV, so that a systematic output offset cancels

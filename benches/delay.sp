@@ -22,16 +22,18 @@ vreq15 req15 0 0
 vwr1 wr1 0 0
 vwr0 wr0 0 0
 
-* differential through 1 kohm, ramped over the wordline window: -35 mV in the cycle from 95 ns,
-* +35 mV from 105 ns, -35 mV from 115 ns, after ready
-vbl sbl 0 pwl(0 {vdd} 95.2n {vdd} 98.5n {vdd-0.035} 100n {vdd-0.035} 100.1n {vdd}
-+ 115.2n {vdd} 118.5n {vdd-0.035} 120n {vdd-0.035} 120.1n {vdd})
-vblb sblb 0 pwl(0 {vdd} 105.2n {vdd} 108.5n {vdd-0.035} 110n {vdd-0.035} 110.1n {vdd})
+* differential through 1 kohm, ramped from 0.2 ns after clk rise until 0.2 ns before the earliest
+* sae: -35 mV in the cycle from 95 ns, +35 mV from 105 ns, -35 mV from 115 ns, after ready
+vbl sbl 0 pwl(0 {vdd} 95.2n {vdd} 98.2n {vdd-0.035} 100n {vdd-0.035} 100.1n {vdd}
++ 115.2n {vdd} 118.2n {vdd-0.035} 120n {vdd-0.035} 120.1n {vdd})
+vblb sblb 0 pwl(0 {vdd} 105.2n {vdd} 108.2n {vdd-0.035} 110n {vdd-0.035} 110.1n {vdd})
 rbl sbl bl 1k
 rblb sblb blb 1k
 
 .control
 save vdd sae q
+alterparam tsen = 3.4n
+reset
 tran 20p 126n
 let half = v(vdd)[0]/2
 meas tran sae_one when v(sae)=$&half rise=1 td=105n

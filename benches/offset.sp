@@ -13,9 +13,9 @@ while step < 11
   let mid = (lo + hi)/2
   alterparam vd = $&mid
   reset
-  tran 50p 6n
+  tran 50p 7.6n
   let qv = -1
-  meas tran qv find v(q) at=5.95n
+  meas tran qv find v(q) at=7.55n
   if qv gt half
     let hi = mid
   else
@@ -27,13 +27,13 @@ let offset_mv = 1000*(lo + hi)/2
 let window_mv = 1000*(hi - lo)
 echo "offset_mv = $&offset_mv"
 echo "resolution_mv = $&window_mv"
-* a read 2 mV on the low side of the threshold, held 1.75 ns after sense enable: q must not rise and fall back
+* a read 2 mV on the low side of the threshold: q must not rise and fall back before it is valid
 let vlow = lo - 0.002
 alterparam vd = $&vlow
 reset
-tran 50p 6.5n
-meas tran qpeak max v(q) from=4.7n to=6.5n
-meas tran qlast find v(q) at=6.5n
+tran 50p 7.6n
+meas tran qpeak max v(q) from=4.45n to=7.55n
+meas tran qlast find v(q) at=7.55n
 let q_glitch_mv = 1000*(qpeak - qlast)
 echo "q_glitch_mv = $&q_glitch_mv"
 .endc

@@ -17,12 +17,12 @@ foreach polarity 1 -1
   let vdv = 0.035*sign
   alterparam vd = $&vdv
   reset
-  tran 50p 6n
+  tran 50p 7.6n
   let qv = -1
-  meas tran qv find v(q) at=5.95n
+  meas tran qv find v(q) at=7.55n
   let out = sign*(v(xcore.outp) - v(xcore.outn))
   let outv = -1
-  meas tran outv find out at=4.7n
+  meas tran outv find out at=4.45n
   let wrong = (qv gt half) ne (sign gt 0)
   let errors = errors + wrong
   if 1000*outv lt preamp_mv
@@ -35,9 +35,9 @@ foreach polarity 1 -1
   let vdv = 0.01*$polarity
   alterparam vd = $&vdv
   reset
-  tran 50p 5n
+  tran 50p 4.5n
   let out = v(xcore.outp) - v(xcore.outn)
-  meas tran odt find out at=4.7n
+  meas tran odt find out at=4.45n
   let swing = swing + $polarity*odt
 end
 let gain_tsae_vv = swing/0.02

@@ -23,7 +23,7 @@ READ_AFTER_SAE = 1.2e-9
 
 # reads of the gain at t_sae, as in the extracted-core bench
 READ_MV = 10.0
-T_SAE = 4.7e-9
+T_SAE = 4.45e-9
 
 NGSPICE_TIMEOUT = 1800
 

@@ -15,17 +15,20 @@ DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "copsa_sense_model.sv"
 TESTBENCH = ROOT / "model" / "copsa_sense_model_tb.sv"
 
-# read timing of the sense fixture: clk rises at 1 ns, the differential ramps from 0.2 ns to 3.5 ns
-# after it, and the offset bench reads q at 5.95 ns
+# read timing of the sense fixture: clk rises at 1 ns and falls 5 ns later, sense enable rises 3.4 ns
+# after clk, at the earliest edge of its window, and the differential ramps from 0.2 ns after clk until
+# 0.2 ns before sense enable; q is valid 1.5 ns after clk falls
 CLK_RISE = 1e-9
+SAE_PIN = CLK_RISE + 3.4e-9
+CLK_FALL = CLK_RISE + 5e-9
 RAMP_START = CLK_RISE + 0.2e-9
-RAMP_END = CLK_RISE + 3.5e-9
-Q_READ = 5.95e-9
+RAMP_END = SAE_PIN - 0.2e-9
+Q_VALID = CLK_FALL + 1.55e-9
 
-# static offset: q read 2.5 ns after sense enable, where a read 0.05 mV from the threshold has decided
+# threshold: the offset bench's bisection, with clk falling and q read where it is valid
 BISECTION_STEPS = 11
-BISECTION_READ = 7.2e-9
-BISECTION_STOP = 7.3e-9
+BISECTION_READ = Q_VALID
+BISECTION_STOP = Q_VALID + 0.05e-9
 
 # fit differentials: the preamplifier with sense enable low, the latch at offsets from the threshold
 PREAMP_FIT_MV = (15.0, 150.0)
@@ -564,9 +567,12 @@ def evaluate(env):
         "v_slow_reset_mv": latch["miss"][-1]["slow"] * 1e3,
         "t_miss_reset_ns": latch["miss"][-1]["t"] * 1e9,
         "tau_miss_reset_ns": latch["miss"][-1]["tau"] * 1e9,
+        "ramp_start_ns": (RAMP_START - CLK_RISE) * 1e9,
+        "ramp_end_ns": (RAMP_END - CLK_RISE) * 1e9,
         "eq_release_ns": (release - CLK_RISE) * 1e9,
         "sae_ns": (sae - CLK_RISE) * 1e9,
-        "read_ns": (Q_READ - sae) * 1e9,
+        # the latch must decide before sae_g falls with clk, and the output latch then sets q
+        "read_ns": (CLK_FALL - SAE_PIN + min(output_latch.values())) * 1e9,
     }
     model, probabilities, (gain_at_sae, step_gain_at_sae) = run_model(folder, parameters, list(transistor))
 

@@ -34,7 +34,7 @@ module copsa_sense_model #(
 
   // read timing of the error probability, from clk rise
   real ramp_start_ns = 0.2;
-  real ramp_end_ns = 3.5;
+  real ramp_end_ns = 3.2;
   real eq_release_ns = 1.68;
   real sae_ns = 3.815;
   real read_ns = 1.135;
@@ -80,6 +80,8 @@ module copsa_sense_model #(
     void'($value$plusargs("v_slow_reset_mv=%f", v_slow_reset_mv));
     void'($value$plusargs("t_miss_reset_ns=%f", t_miss_reset_ns));
     void'($value$plusargs("tau_miss_reset_ns=%f", tau_miss_reset_ns));
+    void'($value$plusargs("ramp_start_ns=%f", ramp_start_ns));
+    void'($value$plusargs("ramp_end_ns=%f", ramp_end_ns));
     void'($value$plusargs("eq_release_ns=%f", eq_release_ns));
     void'($value$plusargs("sae_ns=%f", sae_ns));
     void'($value$plusargs("read_ns=%f", read_ns));

@@ -20,13 +20,13 @@ module copsa_sense_model_tb;
     .bl(bl), .blb(blb), .eq(eq), .sae_g(sae_g), .\force (force_q), .pd_bias(pd_bias), .q(q)
   );
 
-  // bitlines ramp over the wordline window, 0.2 ns to 3.5 ns after clk rise
+  // bitlines ramp from 0.2 ns after clk rise until 0.2 ns before the earliest sae
   task automatic ramp(input real dv_mv);
     real t;
     real share;
     begin
-      for (t = 0.0; t < 3.5; t = t + 0.01) begin
-        share = (t <= 0.2) ? 0.0 : (t - 0.2) / 3.3;
+      for (t = 0.0; t < 3.2; t = t + 0.01) begin
+        share = (t <= 0.2) ? 0.0 : (t - 0.2) / 3.0;
         bl = vdd - ((dv_mv < 0.0) ? -dv_mv : 0.0) * share / 1000.0;
         blb = vdd - ((dv_mv > 0.0) ? dv_mv : 0.0) * share / 1000.0;
         #0.01;

@@ -1,3 +1,6 @@
+* clk held high, so that slow decisions finish and their delays can be fitted
+alterparam thigh = 100n
+
 * preamplifier over the ramp, sense enable held low
 alterparam saeon = 0
 @PREAMP_RUNS@

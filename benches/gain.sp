@@ -13,6 +13,15 @@ let gain_dc_vv = 0
 let g0 = 0
 let cin_diff_ff = 0
 let cin_cm_ff = 0
+let half = 0
+let vdv = 0
+let vds_margin_decision_v = 1
+let decision_ns = 0
+let t_sae = -1
+let t_decide = -1
+let least = 1
+let vdsat1 = 0
+let vdsat2 = 0
 op
 let vddv = v(vdd)
 
@@ -21,7 +30,9 @@ alterparam clk0 = $&vddv
 reset
 save all
 op
-let vds_margin_v = min(@m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[vdsat], @m.xamp.xin2.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xamp.xin2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let vdsat1 = @m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let vdsat2 = @m.xamp.xin2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let vds_margin_v = min(@m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[vds] - vdsat1, @m.xamp.xin2.msky130_fd_pr__nfet_g5v0d10v5[vds] - vdsat2)
 let outcm_v = (v(outp) + v(outn))/2
 let tail_ua = 1e6*@m.xamp.xtail.msky130_fd_pr__nfet_01v8[id]
 dc vdiff -1m 1m 1m
@@ -49,9 +60,49 @@ reset
 op
 let eq_kohm = 1e-3/@m.xamp.xeq.msky130_fd_pr__nfet_03v3_nvt[gds]
 
+* input pair headroom through the latch's decision: reads of plus and minus 10 mV with sae at its
+* earliest edge, least from sae_g's rise until the first latch output crosses half the supply, since
+* sae_g's rise pulls the outputs down in common mode. Device quantities are not saved in a transient
+* here, so vds comes from the nodes and vdsat is held at its value in the evaluation phase.
+alterparam clk0 = 0
+save sae_g op_n on_n outp outn xamp.tail
+let half = vddv/2
+foreach polarity 1 -1
+  let vdv = 0.01*$polarity
+  alterparam vd = $&vdv
+  reset
+  tran 20p 6n
+  let m1 = v(outn) - v(xamp.tail) - vdsat1
+  let m2 = v(outp) - v(xamp.tail) - vdsat2
+  let margin = (m1 + m2 - abs(m1 - m2))/2
+  let lowest = (v(op_n) + v(on_n) - abs(v(op_n) - v(on_n)))/2
+  let t_sae = -1
+  let t_decide = -1
+  let least = 1
+  meas tran t_sae when v(sae_g)=$&half rise=1
+  meas tran t_decide when lowest=$&half fall=1 td=$&t_sae
+  if t_sae lt 0
+    echo "error: sae_g never rises"
+    quit 1
+  end
+  if t_decide lt t_sae
+    echo "error: the latch never decides"
+    quit 1
+  end
+  meas tran least min margin from=$&t_sae to=$&t_decide
+  if least lt vds_margin_decision_v
+    let vds_margin_decision_v = least
+  end
+  if 1e9*(t_decide - t_sae) gt decision_ns
+    let decision_ns = 1e9*(t_decide - t_sae)
+  end
+end
+
 echo "gain_vv = $&gain_vv"
 echo "gain_dc_vv = $&gain_dc_vv"
 echo "vds_margin_v = $&vds_margin_v"
+echo "vds_margin_decision_v = $&vds_margin_decision_v"
+echo "decision_ns = $&decision_ns"
 echo "outcm_v = $&outcm_v"
 echo "tail_ua = $&tail_ua"
 echo "tau_ns = $&tau_ns"

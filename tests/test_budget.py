@@ -204,8 +204,9 @@ def test_an_unknown_parameter_fails(kit):
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "combined", "continuous")
 
 
-@pytest.mark.skipif(not KIT_MODELS.is_dir(), reason="the kit's models are not installed")
 def test_constants_of_the_installed_kit():
+    # a kit that is not installed fails here rather than skipping, since the constants can't be checked
+    assert KIT_MODELS.is_dir(), f"the kit's continuous models are not at {KIT_MODELS}"
     header = "\n".join([".param corner_factor=1", ".param mismatch_factor=1"]
                        + [f".include {KIT_MODELS / name}" for name in
                           ("parameters_fet_tt.spice", "models_global.spice", "models_fet.spice")])
@@ -365,8 +366,8 @@ def test_the_decks_hold_the_project_fixtures():
     assert "alterparam shift_p = 0.01" in latch
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_runs_and_its_errors_fail(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = "divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nop\necho \"vb = $&v(b)\"\n.endc\n.end\n"
     assert budget.run_ngspice(tmp_path, "divider", deck, ["vb"])["vb"] == pytest.approx(1.2)
     with pytest.raises(BudgetError):

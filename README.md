@@ -40,16 +40,18 @@ decide a few millivolts within 1.2 ns at fs, 1.62 V, 125 C.
 | vdd, vss | supply | macro supply, 1.62 to 1.98 V; the bitcells have their own supply |
 | bl, blb | analog | bitlines of the column, precharged to vdd |
 | clk | input | read clock; low precharges, high evaluates; may run during power-down |
-| sae | input | sense enable; rises 3.7 ns after clk rises and falls with clk |
+| sae | input | sense enable; rises 3.4 to 4.0 ns after clk rises (3.7 ns nominal) and falls with clk |
 | pd | input | power-down, active high, asynchronous to clk |
 | iref | analog input | 10 uA reference current sunk by the macro, not drawn from vdd |
-| q | output | read data, held from one sense to the next; low while ready is low |
+| q | output | read data, valid from 1.5 ns after clk falls until sae next rises; low while ready is low |
 | ready | output | high once the wake-up has finished; every wordline must stay low while ready is low |
 
 ready rises on the sixth clk falling edge after both the release of pd and bias_ok (two
 synchroniser stages and a count of four), so the first read that it allows has a whole high
-phase. At 100 MHz the wordline is high from 0.2 ns to
-3.5 ns after clk rises.
+phase. At 100 MHz the clock is high for 5 ns, and the wordline must be low again 0.2 ns before sae
+rises. The offset, read35, delay and core benches run at sae's earliest edge (3.4 ns), with the bitline
+differential ramped from 0.2 ns after clk rises until 0.2 ns before sae, and read q 1.5 ns after clk
+falls. A read that the latch has not decided when sae falls leaves q at its last value.
 
 ## Results
 

@@ -1,6 +1,6 @@
 * the schematic blocks on the sense fixture, with the kit gates and the equaliser's release chain
 * of the extracted-core benches, so the gain at t_sae is reached as in a read
-.include $ROOT/benches/fixtures/sense_drive.spice
+.include $ROOT/benches/fixtures/imposed_read.spice
 
 xpre bl blb pre_n vdd copsa_precharge
 xamp bl blb outp outn eq nbias vdd vss copsa_preamp

@@ -1,7 +1,7 @@
 Copsa model bench: reads through the extracted sense path for the real-number model
 .include @HEADER@
 .include @NETLIST@
-.include $ROOT/benches/fixtures/sense_drive.spice
+.include $ROOT/benches/fixtures/imposed_read.spice
 xcore bl blb pre_n eq nbias sae_g op_n on_n vdd vss copsa_core
 
 * output latch preset, so that every read moves q

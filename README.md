@@ -193,6 +193,48 @@ at every crossing, with a sense delay of 1.12 ns or less.
 
 Rows and parts not met or not built yet stand in `signoff/pending`, which CI prints.
 
+### Small-signal column bench
+
+The column_small bench (project rows column_small_reads and column_small_signal) reads the 16-cell
+test column with its bitlines floating, held only by the core's own precharge, so the latch's kick,
+the preamplifier's Miller load and its offset act on a real cell. Cell 0 holds a 1 and is read in the
+first cycle while every other cell holds a 0. Cells 2 to 15 are then written to 1 in one cycle, and
+cell 1, which holds a 0, is read in the third. The column's wordline drivers run from a bench supply
+(vwl) so that the read wordline can be underdriven, and the request width and level are set at each
+corner (benches/column_small) from a run without mismatch, for about 50 mV at sense enable:
+
+| Corner | Wordline level (V) | Request width (ns) |
+|---|---|---|
+| tt | 1.3 | 0.17 |
+| ss | 1.62 | 0.19 |
+| ff | 1.3 | 0.12 |
+| sf | 1.62 | 0.125 |
+| fs | 1.3 | 0.21 |
+
+At ss and sf the drivers need the whole of vddc, because the kit's PMOS barely conducts below about
+1.3 V at -40 C. The wordline is low again long before sense enable at every corner. The bench prints
+the wrong reads (errors), the lesser bitline differential of the two reads at sense enable (dv_mv),
+and the lesser preamplifier output there (preamp_mv). The figures below come from `signoff sim
+signoff/copsa.toml column_small --corner C --samples 30 -j 2` on the work tree that added the bench:
+
+| Corner | Wrong reads | dv_mv (mV) | preamp_mv (mV) |
+|---|---|---|---|
+| tt | 0 | 35.5 to 60.2 | 208 to 403 |
+| ss | 0 | 25.9 to 53.8 | 198 to 475 |
+| ff | 0 | 35.8 to 60.2 | 172 to 298 |
+| sf | 0 | 30.6 to 62.7 | 110 to 268 |
+| fs | 0 | 33.3 to 62.5 | 144 to 277 |
+
+Every read was right. The signal row missed at every corner by one or two samples (25.9 mV at ss,
+60.2 to 62.7 mV at the others, always sample 16 on the high side), and over both reads the differential
+ranged from 26 to 91 mV. The spread follows the wordline pulse, whose width and peak move with the
+mismatch of the column's and2_1 drivers, more than the cell or the sense path (note on the small-signal
+column wordline), so the row is listed in `signoff/pending`. Two effects of the floating bitlines show
+in the waveforms. While the preamplifier amplifies, its input pair's gate-drain capacitance takes about
+a third of the cell's differential (97 mV at the end of the wordline pulse, 60 mV at sense enable, tt
+sample 16). At sae_g's rise both bitlines dip by about 55 mV together, and the differential loses only
+3 mV of its 60 mV before the latch decides.
+
 ## Offset budget
 
 The `budget` bench (copsa/budget.py, doc/budget.rst) evaluates the matched-pair expression of "CMOS
@@ -400,6 +442,7 @@ core and the kit cells extracted made the macro's benches two to four times slow
 | active | tt | 94.8 | 1 |
 | offset (11 clocked reads and the glitch read) | tt | 23.7 | 150 |
 | read35 | tt | 14.3 | 150 |
+| column_small (two samples, start-up included, halved) | tt, ss | 9.8, 9.4 | 150 |
 | gain | tt | 6.4 | 150 |
 | hysteresis | tt | 11.8 | 150, and 150 more for the planted fault |
 | core (signoff/copsa_core.toml) | tt | 8.9 | 3 |

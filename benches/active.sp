@@ -4,11 +4,18 @@ Copsa supply current reading alternating data at 100 MHz
 vpd pd_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
 .control
-save vdd#branch vdd clk q expect ready
+save vdd#branch vbl_col#branch vblb_col#branch vdd clk q expect ready
 tran 20p 250n
 meas tran iavg avg vdd#branch from=85n to=245n
 let idd_ua = -1e6*iavg
 echo "idd_ua = $&idd_ua"
+
+* the charge that the cells take from the bitlines, which the precharge puts back from vdd
+let icol = vbl_col#branch + vblb_col#branch
+meas tran irestore avg icol from=85n to=245n
+let restore_ua = 1e6*irestore
+echo "restore_ua = $&restore_ua"
+
 let check = ready
 set wr_singlescale
 set wr_vecnames

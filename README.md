@@ -235,6 +235,11 @@ a third of the cell's differential (97 mV at the end of the wordline pulse, 60 m
 sample 16). At sae_g's rise both bitlines dip by about 55 mV together, and the differential loses only
 3 mV of its 60 mV before the latch decides.
 
+The active bench also prints restore_ua, the current that the column's cells draw from the bitlines,
+which the precharge puts back from vdd, averaged over the same window as the supply current. At tt
+(`signoff sim signoff/copsa.toml active --corner tt -j 1`, on the same work tree) it was 21.5 uA of
+the 159.3 uA at the vdd pin, from the test cell's full swing of the bitline in every read.
+
 ## Offset budget
 
 The `budget` bench (copsa/budget.py, doc/budget.rst) evaluates the matched-pair expression of "CMOS

@@ -1,4 +1,4 @@
-.subckt copsa_preamp bl blb outp outn eq nbias vdd vss
+.subckt copsa_preamp bl blb outp outn eq nbias tail_en vdd vss
 * input pair, thick oxide: W*L = 40 um2 for 1.8 mV pair sigma, W/L = 40 keeps it near weak inversion
 * for gm, and its larger Vgs leaves the loads room at sf and -40 C; eight fingers of 5 um, drains shared
 xin1 outn bl tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
@@ -14,7 +14,15 @@ xxn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.7 ad=2.44 as=2.44 pd
 xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.7 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 * tail, 7.5 times the bias diode: 75 uA at iref = 10 uA
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xtail tail nbias foot vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* tail switch, off while tail_en is low
+xswitch foot tail_en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ in the source, where its kick can be cancelled; wide, since its drop degenerates the tail
+
+* charge cancellation on nbias. The tail's gate gives charge back to nbias as the switch opens and
+* takes it again as it closes, which left nbias 7 mV low at the release. This device's channel forms
+* while tail_en is low and takes and returns the same charge at the same edges.
+xcancel tail_en nbias tail_en vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the tail's gate area, from the nbias bench at every corner; the tail's L, so that its threshold tracks
 
 * output equaliser while clk is low: native NMOS, since a PMOS switch is off at a 0.8 V common mode
 * and a low-threshold one is nearly off at 1.2 V with its back bias

@@ -11,6 +11,8 @@ SIZES = {
     "amp_diode": ("pfet_01v8_lvt", 11.2, 0.7, 4),
     "amp_cross": ("pfet_01v8_lvt", 8.4, 0.7, 3),
     "amp_tail": ("nfet_01v8", 15.0, 1.0, 4),
+    "amp_switch": ("nfet_01v8", 30.0, 0.15, 8),
+    "amp_cancel": ("nfet_01v8", 4.0, 1.0, 2),
     "amp_equaliser": ("nfet_03v3_nvt", 2.0, 0.5, 1),
     "latch_tail": ("nfet_01v8", 4.0, 0.15, 2),
     "latch_input": ("nfet_01v8_lvt", 14.0, 0.35, 4),
@@ -45,10 +47,12 @@ SUPPLY = 600          # met2 supply straps outside the rings
 # and adds about 1 fF to each latch output
 SHORT = {"outp", "outn", "amp_tail", "op_n", "on_n", "xp", "xn", "latch_tail"}
 
-# met3 trunks, mirrored about x = 0 (left net, right net); sae_g and the preamplifier tail
-# share the axis, one in the latch and one below the input pair
+# met3 trunks, mirrored about x = 0 (left net, right net); sae_g, the preamplifier tail and the
+# tail's source share the axis, one above the other. nbias and tail_en run on both sides in the tail's
+# block, below the outputs' trunks.
 TRUNKS = {0: ("sae_g", "amp_tail"), 1400: ("outp", "outn"), 2600: ("xp", "xn"),
           3600: ("op_n", "on_n"), 4800: ("bl", "blb")}
+TAIL_TRUNKS = {0: ("foot", "foot"), 1400: ("nbias", "nbias"), 2600: ("tail_en", "tail_en")}
 
 
 def snap(value):
@@ -339,10 +343,15 @@ def build():
                  side, [("vss",), ("outp",), ("outn",), ("amp_tail",)], [("blb",), ("bl",)])
     core.end_block(800)
 
-    # preamplifier tail
+    # preamplifier tail, its switch in the source and the cancelling device on nbias
     core.block("vss", "p")
-    core.row("amp_tail", [(0, ["vss", "amp_tail", "vss", "amp_tail", "vss"], ["nbias"] * 4)],
-             -1, [("amp_tail",), ("vss",)], [("nbias",)])
+    core.row("amp_tail", [(0, ["foot", "amp_tail", "foot", "amp_tail", "foot"], ["nbias"] * 4)],
+             -1, [("amp_tail",), ("foot",)], [("nbias",)])
+    core.row("amp_switch", [(0, ["vss", "foot"] * 4 + ["vss"], ["tail_en"] * 8)],
+             -1, [("foot",), ("vss",)], [("tail_en",)])
+    side = 2 * STRIP + size("amp_cancel")[1]
+    core.row("amp_cancel", [(-side, ["tail_en", "tail_en"], ["nbias"]), (side, ["tail_en", "tail_en"], ["nbias"])],
+             -1, [("tail_en",)], [("nbias",)])
     core.end_block(0)
 
     core.rings()
@@ -351,7 +360,10 @@ def build():
             y = core.trunk(net, x * side)
             if net != "amp_tail":
                 core.label("met3", net, x * side, y)
-    for net in ("pre_n", "eq", "nbias"):
+    for x, (left, right) in TAIL_TRUNKS.items():
+        for side, net in ((-1, left), (1, right))[:1 if x == 0 else 2]:
+            core.trunk(net, x * side)
+    for net in ("pre_n", "eq", "nbias", "tail_en"):
         y = next(y for name, y in core.buses if name == net)
         core.label("met2", net, 0, y)
     core.finish()

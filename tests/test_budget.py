@@ -15,7 +15,7 @@ from copsa import budget  # noqa: E402
 from copsa.budget import BudgetError  # noqa: E402
 
 CELLS = """
-.subckt copsa_preamp bl blb outp outn eq nbias vdd vss
+.subckt copsa_preamp bl blb outp outn eq nbias tail_en vdd vss
 * input pair
 xin1 outn bl tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
 xin2 outp blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
@@ -24,7 +24,8 @@ xdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt
 + w=11.2 l=0.7 ad=3.25 as=3.25 pd=22.98 ps=22.98 $ continued
 xxn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.7 ad=2.44 as=2.44 pd=17.38 ps=17.38
 xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.7 ad=2.44 as=2.44 pd=17.38 ps=17.38
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xtail tail nbias foot vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xswitch foot tail_en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends copsa_preamp
 .subckt copsa_latch inp inn sae_g op_n on_n vdd vss
 xtail tail sae_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -356,7 +357,7 @@ def test_fixtures_are_inlined_with_the_root(tmp_path):
 def test_the_decks_hold_the_project_fixtures():
     cells = budget.subcircuits(CELLS)
     preamp = budget.preamp_deck(Path("/h.spice"), Path("/n.spice"), cells["copsa_preamp"])
-    assert "xamp bl blb outp outn eq nbias vdd vss copsa_preamp" in preamp
+    assert "xamp bl blb outp outn eq nbias tail_en vdd vss copsa_preamp" in preamp
     assert "$ROOT" not in preamp and ".include /n.spice" in preamp
     assert "alter @m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&delvto_low" in preamp
     latch = budget.latch_deck(Path("/h.spice"), Path("/n.spice"), cells["copsa_latch"])

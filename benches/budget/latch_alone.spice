@@ -25,4 +25,4 @@ cwonn on_n vss 14.5f
 iref vdd iref 10u
 vpd pd_bias 0 0
 xbias iref nbias bias_ok pd_bias vdd vss copsa_bias
-xcm vdd vdd cmp cmn vss nbias vdd vss copsa_preamp
+xcm vdd vdd cmp cmn vss nbias vdd vdd vss copsa_preamp

@@ -3,7 +3,7 @@
 .include $ROOT/benches/fixtures/sense_drive.spice
 
 xpre bl blb pre_n vdd copsa_precharge
-xamp bl blb outp outn eq nbias vdd vss copsa_preamp
+xamp bl blb outp outn eq nbias tail_en vdd vss copsa_preamp
 xlat outp outn sae_g op_n on_n vdd vss copsa_latch
 
 * wire loads of the drawn core, from its extraction

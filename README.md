@@ -15,7 +15,12 @@ the cross-coupled pair stays at K squared, so it never latches. The input pair i
 (nfet_g5v0d10v5, 40 um by 1 um), whose larger threshold leaves headroom under the low-threshold
 loads at sf and -40 C. The preamplifier's outputs are held together while clk is low and released
 1.2 to 2.5 ns after clk rises, by a chain of kit delay cells, so the loads' mismatch has less time
-to build up while the bitline signal ramps. The latch's pairs are at L = 0.35 um, short enough to
+to build up while the bitline signal ramps. The preamplifier's tail can be switched off by
+tail_en, an input of copsa_core, from clk's fall until 2 to 2.5 ns later, since nothing is amplified
+while the outputs are held together. The switch is placed in the tail's source, and an NMOS with its
+gate on nbias and its source and drain on tail_en takes and returns the charge that the tail's gate
+gives up and takes back at each edge, so nbias stays within 0.2% of its static value at the release
+and at sae. Until copsa_release drives tail_en, the macro ties it high. The latch's pairs are at L = 0.35 um, short enough to
 decide a few millivolts within 1.2 ns at fs, 1.62 V, 125 C.
 
 ```
@@ -296,11 +301,11 @@ minute.
 
 copsa_core (precharge, preamplifier and latch) is drawn by `layout/copsa_core.py`, a klayout.db
 script that draws each device from its layers, since the kit's PCells can't be loaded here, and
-writes build/gds/copsa_core.gds (`make gds`). It measures 20.86 by 75.02 um (1565 um2). From the top:
+writes build/gds/copsa_core.gds (`make gds`). It measures 20.86 by 83.00 um (1731 um2). From the top:
 the precharge, the latch's reset and PMOS pairs in one n-well, the latch's four NMOS rows, tail and
 input rows,
-the preamplifier's loads, its input pair and equaliser in the thick-oxide region, and its tail, each
-in its own guard ring. The layout is mirror-symmetric about the vertical axis, with bl, outp, xp and op_n on one
+the preamplifier's loads, its input pair and equaliser in the thick-oxide region, and its tail with
+the tail's switch and the cancelling device on nbias, each in its own guard ring. The layout is mirror-symmetric about the vertical axis, with bl, outp, xp and op_n on one
 side and their partners on the other, on met3 trunks.
 
 ![copsa_core layout](doc/copsa_core_layout.png)
@@ -310,6 +315,7 @@ side and their partners on the other, on met3 trunks.
 | preamplifier input pair | eight fingers of 5 um a side in two rows, ABBA over BAAB, grounded dummies at both ends |
 | diode loads and cross-coupled pair | one array of 14 unit fingers of 2.8 by 0.7 um over two rows, common centroid for each pair, dummies tied to vdd |
 | latch input pair | four fingers a side, mirrored about the axis |
+| preamplifier tail | four fingers on the axis, the switch's eight fingers below them, the cancelling device as one finger a side |
 | latch regeneration pairs | mirrored about the axis; the NMOS in four rows of one finger a side, with the order of the two cross-coupled gate buses swapped in the middle two rows, and the PMOS in one row of two fingers a side |
 
 The extraction puts 18.6 fF of wiring on outp and outn, 14.5 and 14.6 fF on op_n and on_n, 8.5 fF on
@@ -402,13 +408,14 @@ core and the kit cells extracted made the macro's benches two to four times slow
 | read35 | tt | 14.3 | 150 |
 | gain | tt | 6.4 | 150 |
 | hysteresis | tt | 11.8 | 150, and 150 more for the planted fault |
+| nbias (three runs of five clk cycles) | tt | 30.9 | 5 |
 | core (signoff/copsa_core.toml) | tt | 8.9 | 3 |
 | budget | each corner | 20 to 25 | 5 |
 | model (with the budget inside it) | each corner | 108 to 115 | 5, and 2 more at ss for its project row |
 | sequencer_sim | none | a few | 1 |
 | sequencer_flow | none | about 60 s of wall time on 2 threads | 1 |
 
-The macro's benches were measured before the wake-up grew by the count of four cycles; read_pattern,
+The nbias bench was measured on the work tree of commit a0b7e0c. The macro's benches were measured before the wake-up grew by the count of four cycles; read_pattern,
 wakeup and delay now simulate 40 ns more (466 ns, 320 ns and 126 ns) and were not measured again. The
 budget and model figures are the CPU times that the model bench prints (cpu_s) and those of the
 budget's runs while it was written, and the flow's is its wall time then.

@@ -1,7 +1,7 @@
 Copsa reads of a small cell signal on the test column with floating bitlines
 .include $ROOT/benches/fixtures/column_small.spice
 .control
-save vdd bl blb q sae_g xcore.outp xcore.outn xcol.wl0 xcol.wl1 op_n on_n
+save vdd bl blb q sae_g xcore.outp xcore.outn wl0 wl1 op_n on_n
 tran 20p 27.6n
 let half = mean(v(vdd))/2
 let errors = 0
@@ -36,6 +36,6 @@ echo "dv_mv = $&dv_mv"
 echo "preamp_mv = $&preamp_mv"
 set wr_singlescale
 set wr_vecnames
-wrdata column_small.txt v(bl) v(blb) v(q) v(sae_g) v(xcore.outp) v(xcore.outn) v(xcol.wl0) v(xcol.wl1) v(op_n) v(on_n)
+wrdata column_small.txt v(bl) v(blb) v(q) v(sae_g) v(xcore.outp) v(xcore.outn) v(wl0) v(wl1) v(op_n) v(on_n)
 .endc
 .end

@@ -1,6 +1,32 @@
 .subckt copsa_column bl blb
 + req0 req1 req2 req3 req4 req5 req6 req7 req8 req9 req10 req11 req12 req13 req14 req15
-+ ready vwl vddc vss
++ ready vddc vss
+
+* wordline drivers
+xwl0 req0 ready vss vss vddc vddc wl0 sky130_fd_sc_hd__and2_1
+xwl1 req1 ready vss vss vddc vddc wl1 sky130_fd_sc_hd__and2_1
+xwl2 req2 ready vss vss vddc vddc wl2 sky130_fd_sc_hd__and2_1
+xwl3 req3 ready vss vss vddc vddc wl3 sky130_fd_sc_hd__and2_1
+xwl4 req4 ready vss vss vddc vddc wl4 sky130_fd_sc_hd__and2_1
+xwl5 req5 ready vss vss vddc vddc wl5 sky130_fd_sc_hd__and2_1
+xwl6 req6 ready vss vss vddc vddc wl6 sky130_fd_sc_hd__and2_1
+xwl7 req7 ready vss vss vddc vddc wl7 sky130_fd_sc_hd__and2_1
+xwl8 req8 ready vss vss vddc vddc wl8 sky130_fd_sc_hd__and2_1
+xwl9 req9 ready vss vss vddc vddc wl9 sky130_fd_sc_hd__and2_1
+xwl10 req10 ready vss vss vddc vddc wl10 sky130_fd_sc_hd__and2_1
+xwl11 req11 ready vss vss vddc vddc wl11 sky130_fd_sc_hd__and2_1
+xwl12 req12 ready vss vss vddc vddc wl12 sky130_fd_sc_hd__and2_1
+xwl13 req13 ready vss vss vddc vddc wl13 sky130_fd_sc_hd__and2_1
+xwl14 req14 ready vss vss vddc vddc wl14 sky130_fd_sc_hd__and2_1
+xwl15 req15 ready vss vss vddc vddc wl15 sky130_fd_sc_hd__and2_1
+
+* cells and wires
+xcells bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddc vss copsa_cells
+.ends copsa_column
+
+.subckt copsa_cells bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
++ wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddc vss
 
 * cells
 xc0 bl blb wl0 vddc vss copsa_bitcell
@@ -19,24 +45,6 @@ xc12 bl blb wl12 vddc vss copsa_bitcell
 xc13 bl blb wl13 vddc vss copsa_bitcell
 xc14 bl blb wl14 vddc vss copsa_bitcell
 xc15 bl blb wl15 vddc vss copsa_bitcell
-
-* wordline drivers, on a supply of their own so that a bench can underdrive the wordlines
-xwl0 req0 ready vss vss vwl vwl wl0 sky130_fd_sc_hd__and2_1
-xwl1 req1 ready vss vss vwl vwl wl1 sky130_fd_sc_hd__and2_1
-xwl2 req2 ready vss vss vwl vwl wl2 sky130_fd_sc_hd__and2_1
-xwl3 req3 ready vss vss vwl vwl wl3 sky130_fd_sc_hd__and2_1
-xwl4 req4 ready vss vss vwl vwl wl4 sky130_fd_sc_hd__and2_1
-xwl5 req5 ready vss vss vwl vwl wl5 sky130_fd_sc_hd__and2_1
-xwl6 req6 ready vss vss vwl vwl wl6 sky130_fd_sc_hd__and2_1
-xwl7 req7 ready vss vss vwl vwl wl7 sky130_fd_sc_hd__and2_1
-xwl8 req8 ready vss vss vwl vwl wl8 sky130_fd_sc_hd__and2_1
-xwl9 req9 ready vss vss vwl vwl wl9 sky130_fd_sc_hd__and2_1
-xwl10 req10 ready vss vss vwl vwl wl10 sky130_fd_sc_hd__and2_1
-xwl11 req11 ready vss vss vwl vwl wl11 sky130_fd_sc_hd__and2_1
-xwl12 req12 ready vss vss vwl vwl wl12 sky130_fd_sc_hd__and2_1
-xwl13 req13 ready vss vss vwl vwl wl13 sky130_fd_sc_hd__and2_1
-xwl14 req14 ready vss vss vwl vwl wl14 sky130_fd_sc_hd__and2_1
-xwl15 req15 ready vss vss vwl vwl wl15 sky130_fd_sc_hd__and2_1
 
 * wordline wires
 * about 10 um each at 0.2 fF/um, an estimated 3.6 um cell width plus the route from the driver
@@ -96,4 +104,4 @@ cblb15 blb vss 0.5f
 cbl_route bl vss 4f
 cblb_route blb vss 4f
 
-.ends copsa_column
+.ends copsa_cells

@@ -1,4 +1,4 @@
 * read wordline level (V) and width at tt, set without mismatch for about 50 mV at sense enable
-.subckt column_small_wordline req0 req1 vwl vss
-xdrive req0 req1 vwl vss column_small_drive level=1.3 width=0.17n
+.subckt column_small_wordline wl0 wl1 vss
+xdrive wl0 wl1 vss column_small_drive level=1.8 width=0.12n
 .ends column_small_wordline

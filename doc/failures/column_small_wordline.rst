@@ -17,13 +17,18 @@ At 1.0 V and a 0.5 ns request the wordline rose and fell in time at tt, but ten 
 a factor of two between samples, set by the mismatch of the drivers' own slow devices. A request of
 0.115 ns with the drivers at vddc gave a runt pulse of 1.5 to 1.8 V and 24 to 66 mV over ten samples.
 
-Fix: the drivers' supply sits at 1.3 V at tt, ff and fs, and at vddc at ss and sf, and the request
-width is set at each corner so that the wordline reaches its full level and the cell develops about
-50 mV without mismatch (benches/column_small). Over 30 samples the reads then gave 26 to 91 mV, and
-the lesser of the two reads left 30 to 60 mV at one or two samples at each corner, so
-column_small_signal stays pending. The spread still follows the drivers' mismatch more than the
-cell's.
+The next setting kept the column's drivers: their supply at 1.3 V at tt, ff and fs and at vddc at ss
+and sf, with the request width set at each corner for about 50 mV without mismatch. Over 30 samples
+the reads gave 26 to 91 mV, and the lesser of the two reads left 30 to 60 mV at one or two samples at
+each corner (25.9 mV at ss, 60.2 to 62.7 mV at the others). The spread followed the drivers' mismatch
+more than the cell's, since a pulse of 0.12 to 0.21 ns is no longer than the drivers' own edges.
 
-The attempts' figures are from `signoff sim signoff/copsa.toml column_small --corner tt --samples 10`
-on the work tree before the bench was committed, with the wordline settings of each attempt, and
-the last from the same command with `--samples 30` at each corner.
+Fix: the two read wordlines come from bench sources through 200 ohm, at the cell supply's level with
+50 ps edges, and only their width is set at each corner (benches/column_small), 0.09 to 0.21 ns for
+44 to 46 mV without mismatch. The cells sit in copsa_cells, which copsa_column now instantiates
+beside its drivers, so the bench uses the column's own cells and wires without its read drivers.
+Cells 2 to 15 are written through one kit buffer. With the drivers' mismatch gone, 30 samples at tt
+gave 39.4 to 49.0 mV.
+
+The attempts' figures are from `signoff sim signoff/copsa.toml column_small --corner C --samples 10`
+or `--samples 30` on the work trees before each setting was committed.

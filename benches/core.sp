@@ -1,6 +1,7 @@
 Copsa drawn core alone: preamplifier output reached at sense enable
 .include $ROOT/cells/copsa_bias.spice
 .include $ROOT/cells/copsa_srlatch.spice
+.include $ROOT/cells/copsa_release.spice
 .include $ROOT/column/copsa_bitcell.spice
 .include $ROOT/benches/fixtures/sense.spice
 .control

@@ -1,7 +1,7 @@
 Copsa read of a 35 mV bitline differential in both polarities
 .include $ROOT/benches/fixtures/sense.spice
 .control
-save vdd q xcore.outp xcore.outn
+save vdd q xcore.outp xcore.outn clk sae eq
 let half = 0
 let errors = 0
 let preamp_mv = 1e3
@@ -9,6 +9,8 @@ let sign = 0
 let vdv = 0
 let wrong = 0
 let swing = 0
+let release_ns = 0
+let window_ns = 1e3
 op
 let half = v(vdd)/2
 
@@ -39,11 +41,33 @@ foreach polarity 1 -1
   let out = v(xcore.outp) - v(xcore.outn)
   meas tran odt find out at=4.45n
   let swing = swing + $polarity*odt
+
+  * release: eq through vdd/2 after clk; window: from there to sae's earliest edge
+  let tclk = -1
+  let tsae = -1
+  let teq = -1
+  meas tran tclk when v(clk)=half rise=1
+  meas tran tsae when v(sae)=half rise=1
+  meas tran teq when v(eq)=half fall=1
+  let rel = 1e9*(teq - tclk)
+  let win = 1e9*(tsae - teq)
+  if teq lt tclk
+    let rel = 1e3
+    let win = -1e3
+  end
+  if rel gt release_ns
+    let release_ns = rel
+  end
+  if win lt window_ns
+    let window_ns = win
+  end
 end
 let gain_tsae_vv = swing/0.02
 
 echo "errors = $&errors"
 echo "preamp_mv = $&preamp_mv"
 echo "gain_tsae_vv = $&gain_tsae_vv"
+echo "release_ns = $&release_ns"
+echo "window_ns = $&window_ns"
 .endc
 .end

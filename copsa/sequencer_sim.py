@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "sequencer"
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-SOURCES = ["rtl/copsa_wake.sv", "model/copsa_sense_model.sv"]
+SOURCES = ["rtl/copsa_wake.sv", "model/copsa_sense_model.sv", "benches/sequencer/copsa_release_delay.sv"]
 
 # bench, its top module, and the summary line it prints last
 BENCHES = {

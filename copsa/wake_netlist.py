@@ -18,7 +18,7 @@ DONT_USE = ["*probe*", "*lpflow*", "*_0", "*clk*", "*dly*", "*einv*", "*ebufn*",
             "*sparecell*"]
 
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
-PINS = ["clk", "sae", "pd", "bias_ok", "pre_n", "eq", "sae_g", "force", "pd_bias", "ready", "vdd", "vss"]
+PINS = ["clk", "sae", "pd", "bias_ok", "pre_n", "evaluate", "sae_g", "force", "pd_bias", "ready", "vdd", "vss"]
 
 
 class NetlistError(Exception):

@@ -8,7 +8,7 @@ module copsa_wake #(
   input  logic pd,
   input  logic bias_ok,
   output logic pre_n,
-  output logic eq,
+  output logic evaluate,
   output logic sae_g,
   output logic \force ,
   output logic pd_bias,
@@ -18,7 +18,7 @@ module copsa_wake #(
   localparam int WIDTH = N > 1 ? $clog2(N) : 1;
 
   logic pd_n, clkn_g, gclk, ready_q;
-  logic sae_n, eqd0, eqd1, eqd2, eqd3;
+  logic sae_n;
   logic [1:0] sync;
   logic [WIDTH-1:0] count;
 
@@ -32,12 +32,8 @@ module copsa_wake #(
   sky130_fd_sc_hd__nand2_2 xprecharge (.A(clkn_g), .B(pd_n), .Y(pre_n));
   sky130_fd_sc_hd__buf_1 xbias (.A(pd), .X(pd_bias));
 
-  // equaliser release, 1.2 to 2.5 ns after clk rises
-  sky130_fd_sc_hd__inv_1 xeqin (.A(clkn_g), .Y(eqd0));
-  sky130_fd_sc_hd__dlygate4sd3_1 xeqd1 (.A(eqd0), .X(eqd1));
-  sky130_fd_sc_hd__dlygate4sd3_1 xeqd2 (.A(eqd1), .X(eqd2));
-  sky130_fd_sc_hd__dlymetal6s6s_1 xeqd3 (.A(eqd2), .X(eqd3));
-  sky130_fd_sc_hd__nand2_1 xequalise (.A(eqd0), .B(eqd3), .Y(eq));
+  // evaluate, for copsa_release
+  sky130_fd_sc_hd__inv_1 xevaluate (.A(clkn_g), .Y(evaluate));
 
   // sense enable
   // sae sits on the upper nmos, the late input, and the stage is kit cells because a mapped

@@ -21,11 +21,7 @@ NAMED = {
     "xclkgate": ("nand2_1", {"A": "clk", "B": "pd_n", "Y": "clkn_g"}),
     "xprecharge": ("nand2_2", {"A": "clkn_g", "B": "pd_n", "Y": "pre_n"}),
     "xbias": ("buf_1", {"A": "pd", "X": "pd_bias"}),
-    "xeqin": ("inv_1", {"A": "clkn_g", "Y": "eqd0"}),
-    "xeqd1": ("dlygate4sd3_1", {"A": "eqd0", "X": "eqd1"}),
-    "xeqd2": ("dlygate4sd3_1", {"A": "eqd1", "X": "eqd2"}),
-    "xeqd3": ("dlymetal6s6s_1", {"A": "eqd2", "X": "eqd3"}),
-    "xequalise": ("nand2_1", {"A": "eqd0", "B": "eqd3", "Y": "eq"}),
+    "xevaluate": ("inv_1", {"A": "clkn_g", "Y": "evaluate"}),
     "xsaenand": ("nand3_2", {"A": "sae", "B": "ready", "C": "pd_n", "Y": "sae_n"}),
     "xsaedrive": ("inv_4", {"A": "sae_n", "Y": "sae_g"}),
     "xgclk": ("or2_1", {"A": "clkn_g", "B": "ready_q", "X": "gclk"}),
@@ -63,8 +59,8 @@ def pins():
 def test_header_and_pins(netlist):
     lines = netlist.splitlines()
     assert lines[0].startswith("* generated from rtl/copsa_wake.sv by copsa/wake_netlist.py with Yosys")
-    assert lines[1].split() == [".subckt", "copsa_wake", "clk", "sae", "pd", "bias_ok", "pre_n", "eq", "sae_g",
-                                "force", "pd_bias", "ready", "vdd", "vss"]
+    assert lines[1].split() == [".subckt", "copsa_wake", "clk", "sae", "pd", "bias_ok", "pre_n", "evaluate",
+                                "sae_g", "force", "pd_bias", "ready", "vdd", "vss"]
     assert lines[-1].split() == [".ends", "copsa_wake"]
 
 
@@ -119,7 +115,7 @@ def buffer(source, target, hidden=True):
 
 
 def design():
-    names = ["clk", "sae", "pd", "bias_ok", "pre_n", "eq", "sae_g", "force", "pd_bias", "ready"]
+    names = ["clk", "sae", "pd", "bias_ok", "pre_n", "evaluate", "sae_g", "force", "pd_bias", "ready"]
     ports = {name: port("input" if index < 4 else "output", index + 2) for index, name in enumerate(names)}
     cells = {
         "xpre": buffer(2, 6, hidden=False),
@@ -141,7 +137,7 @@ def test_writer_types_kit_order_and_supplies():
     text = render(design())
     found = instances(text)
     assert found["xpre"] == (KIT + "buf_1", ["clk", "vss", "vss", "vdd", "vdd", "pre_n"])
-    assert found["xeq"] == (KIT + "buf_1", ["sae", "vss", "vss", "vdd", "vdd", "eq"])
+    assert found["xevaluate"] == (KIT + "buf_1", ["sae", "vss", "vss", "vdd", "vdd", "evaluate"])
     assert len(found) == 6
     assert text.splitlines()[0].startswith("* generated from rtl/copsa_wake.sv")
 

@@ -1,5 +1,5 @@
-* the schematic blocks on the sense fixture, with the kit gates and the equaliser's release chain
-* of the extracted-core benches, so the gain at t_sae is reached as in a read
+* the schematic blocks on the sense fixture, with the kit gates and copsa_release of the
+* extracted-core benches, so the gain at t_sae is reached as in a read
 .include $ROOT/benches/fixtures/sense_drive.spice
 
 xpre bl blb pre_n vdd copsa_precharge

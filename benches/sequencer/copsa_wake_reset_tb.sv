@@ -6,13 +6,15 @@ module copsa_wake_reset_tb;
 
   // every input and register starts unknown, as at power-up
   logic clk = 1'bx, sae = 1'bx, pd = 1'bx, bias_ok = 1'bx;
-  logic pre_n, eq, sae_g, force_w, pd_bias, ready, q;
+  logic pre_n, evaluate, eq, tail_en, sae_g, force_w, pd_bias, ready, q;
   real bl = VDD, blb = VDD;
 
   copsa_wake dut (
     .clk(clk), .sae(sae), .pd(pd), .bias_ok(bias_ok),
-    .pre_n(pre_n), .eq(eq), .sae_g(sae_g), .\force (force_w), .pd_bias(pd_bias), .ready(ready)
+    .pre_n(pre_n), .evaluate(evaluate), .sae_g(sae_g), .\force (force_w), .pd_bias(pd_bias), .ready(ready)
   );
+
+  copsa_release_delay delays (.evaluate(evaluate), .eq(eq), .tail_en(tail_en));
 
   copsa_sense_model sense (
     .bl(bl), .blb(blb), .eq(eq), .sae_g(sae_g), .\force (force_w), .pd_bias(pd_bias), .q(q)

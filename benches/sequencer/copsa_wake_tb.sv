@@ -20,13 +20,15 @@ module copsa_wake_tb;
   localparam logic [15:0] PATTERN = 16'b1010_0110_1100_0011;
 
   logic clk = 1'b0, sae = 1'b0, pd, bias_ok = 1'b0;
-  logic pre_n, eq, sae_g, force_w, pd_bias, ready, q;
+  logic pre_n, evaluate, eq, tail_en, sae_g, force_w, pd_bias, ready, q;
   real bl = 0.0, blb = 0.0;
 
   copsa_wake #(.N(N)) dut (
     .clk(clk), .sae(sae), .pd(pd), .bias_ok(bias_ok),
-    .pre_n(pre_n), .eq(eq), .sae_g(sae_g), .\force (force_w), .pd_bias(pd_bias), .ready(ready)
+    .pre_n(pre_n), .evaluate(evaluate), .sae_g(sae_g), .\force (force_w), .pd_bias(pd_bias), .ready(ready)
   );
+
+  copsa_release_delay delays (.evaluate(evaluate), .eq(eq), .tail_en(tail_en));
 
   copsa_sense_model sense (
     .bl(bl), .blb(blb), .eq(eq), .sae_g(sae_g), .\force (force_w), .pd_bias(pd_bias), .q(q)

@@ -10,7 +10,8 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk sae}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {pd bias_ok}]
 set_load 0.040 [get_ports {pre_n sae_g ready}]
-set_load 0.010 [get_ports {eq force pd_bias}]
+set_load 0.015 [get_ports evaluate]
+set_load 0.010 [get_ports {force pd_bias}]
 
 # ready and force settle between the clk fall that launches them and the next clk rise
 set_output_delay 1.0 -clock clk [get_ports {ready force}]

@@ -1,3 +1,3 @@
-# clkn_g drives the precharge and equaliser gates besides gclk's or, and those are kit cells
+# clkn_g drives the precharge and evaluate gates besides gclk's or, and those are kit cells
 # that the tree builder must not rewire, so the tree is built on gclk alone
-set_cts_config -skip_nets {clkn_g eqd0 eqd1 eqd2 eqd3}
+set_cts_config -skip_nets {clkn_g evaluate}

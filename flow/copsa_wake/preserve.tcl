@@ -7,4 +7,4 @@ add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND} -ground
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
 global_connect
 
-set_dont_touch [get_cells {xpdb xclkgate xprecharge xbias xeqin xeqd1 xeqd2 xeqd3 xequalise xsaenand xsaedrive xgclk xready}]
+set_dont_touch [get_cells {xpdb xclkgate xprecharge xbias xevaluate xsaenand xsaedrive xgclk xready}]

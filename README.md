@@ -14,8 +14,8 @@ K = 0.75 times their W/L. The gain is then about gm_in/(gm_diode(1-K)), while th
 the cross-coupled pair stays at K squared, so it never latches. The input pair is thick-oxide
 (nfet_g5v0d10v5, 40 um by 1 um), whose larger threshold leaves headroom under the low-threshold
 loads at sf and -40 C. The preamplifier's outputs are held together while clk is low and released
-1.2 to 2.5 ns after clk rises, by a chain of kit delay cells, so the loads' mismatch has less time
-to build up while the bitline signal ramps. The latch's pairs are at L = 0.35 um, short enough to
+0.9 to 1.4 ns after clk rises by copsa_release, a ramp on a current mirrored from nbias, so the loads'
+mismatch has less time to build up while the bitline signal ramps. The latch's pairs are at L = 0.35 um, short enough to
 decide a few millivolts within 1.2 ns at fs, 1.62 V, 125 C.
 
 ```
@@ -30,7 +30,8 @@ decide a few millivolts within 1.2 ns at fs, 1.62 V, 125 C.
                   | op_n  on_n
                   v       v
                  copsa_srlatch ---> q            (force holds q low)
-  clk, sae, pd, bias_ok --> copsa_wake --> pre_n, eq, sae_g, force, pd_bias, ready
+  clk, sae, pd, bias_ok --> copsa_wake --> pre_n, evaluate, sae_g, force, pd_bias, ready
+  evaluate, nbias, pd_bias --> copsa_release --> eq, tail_en (tail_en not yet connected)
 ```
 
 ## Ports
@@ -262,8 +263,8 @@ and the model did not; it is listed in `signoff/pending` (note on the model at t
 
 rtl/copsa_wake.sv is the sequencer. The gates that the analog timing rests on are kit cells
 instantiated by name: the clock-blocking nand2_1 (clk ahead of every flip-flop, blocked by the raw
-pd), the sense-enable nand3_2 and inv_4, the precharge driver nand2_2, the equaliser's release chain,
-the bias buffer, the ready buffer and the or2_1 that stops the register clock once ready is high.
+pd), the sense-enable nand3_2 and inv_4, the precharge driver nand2_2, the inverter that drives
+evaluate, the bias buffer, the ready buffer and the or2_1 that stops the register clock once ready is high.
 Synthesis maps only the two-stage synchroniser of bias_ok, the count of four clk falling edges, ready
 and their glue. `make wake` runs yosys on the source with the PDK's typical Liberty and types the
 result out as build/wake/copsa_wake.spice (copsa/wake_netlist.py), which the macro fixture includes,
@@ -275,7 +276,7 @@ the named cells survive mapping.
 | xpdb | inv_2 | pd_n, for the gates and the flip-flops' asynchronous resets |
 | xclkgate | nand2_1 | clkn_g = not(clk and pd_n), the only gate that sees clk in power-down |
 | xprecharge | nand2_2 | pre_n, low while clk is low |
-| xeqin, xeqd1 to xeqd3, xequalise | inv_1, 2 dlygate4sd3_1, dlymetal6s6s_1, nand2_1 | eq, released 1.2 to 2.5 ns after clk rises |
+| xevaluate | inv_1 | evaluate = clk and pd_n, for copsa_release |
 | xsaenand, xsaedrive | nand3_2, inv_4 | sae_g = sae and ready and not pd |
 | xgclk | or2_1 | register clock, held high once ready is high |
 | xready, xbias | buf_2, buf_1 | ready pin, pd_bias |
@@ -289,8 +290,51 @@ low, correct data once ready) and a reset test that fails on any unknown output
 (flow/copsa_wake) with the PDK's ss 1.60 V, -40 C and ff 1.95 V, -40 C Liberty as its slow and fast
 corners, then times the routed design in OpenSTA one corner at a time with a 5% derate. The named
 cells are marked dont_touch for the flow, and the clock tree is built on the register clock alone,
-because the tree builder otherwise rewired the precharge and equaliser cells. The flow takes about a
+because the tree builder otherwise rewired the precharge and equaliser cells. The benches model
+copsa_release by its two delays (benches/sequencer/copsa_release_delay.sv). The flow takes about a
 minute.
+
+## Equaliser release
+
+copsa_release (cells/copsa_release.spice) times the preamplifier's output equaliser and the enable of
+its tail from evaluate, which copsa_wake drives high while clk is high and pd is low. While evaluate
+is low a pmos holds a small node at vdd. When evaluate rises the node falls at a current mirrored from
+nbias into its own capacitance, a MOS capacitor and the gates of a detector inverter, and eq falls
+once the detector trips:
+
+    t_release = t_gates + C_ramp (V_start - V_trip) / I_mirror
+
+with C_ramp about 10 fF, I_mirror 8.8 uA at nominal bias, and V_start below vdd by the charge that
+the ramp shares with the switch's source as evaluate rises. The detector's regular pmos trips later
+at 1.62 V and -40 C, where it has the least gate drive, so the release is earliest at ff and fs,
+whose preamplifier is slowest and whose gain at t_sae needs the release by about 1 ns, and latest at
+ss and sf. eq rises through a nand as soon as evaluate falls. tail_en is the same circuit started by
+evaluate's fall, with a low-threshold detector: it falls with clk and rises again 1.7 to 2.3 ns
+later, for a tail switch that is not drawn yet. In power-down nbias is clamped to vss, and three
+minimum nmos on pd_bias hold the nodes that would otherwise float, with eq and tail_en high.
+
+| Pin | Direction | Function |
+|---|---|---|
+| evaluate | input | high while clk is high and pd is low |
+| nbias | analog input | the preamplifier's bias, mirrored into both ramps |
+| pd_bias | input | power-down, high |
+| eq | output | equaliser on while high; falls t_release after evaluate rises |
+| tail_en | output | tail on while high; low from evaluate's fall until the tail ramp trips |
+
+Figures of the committed cell at the first sample of each corner, from read35 on the extracted core
+(`signoff sim signoff/copsa.toml read35 --corner C --samples 0`). The release is eq through vdd/2
+after clk through vdd/2, and the window runs from there to sae's earliest edge, 3.4 ns after clk.
+
+| Corner | Release (ns) | Window (ns) | Gain at t_sae (V/V) |
+|---|---|---|---|
+| tt | 1.09 | 2.31 | 3.86 |
+| ss | 1.43 | 1.97 | 4.18 |
+| ff | 0.96 | 2.44 | 3.02 |
+| sf | 1.38 | 2.02 | 3.39 |
+| fs | 0.94 | 2.46 | 2.90 |
+
+The gain at t_sae at ff and fs is set by the preamplifier's time constant there, not by the release:
+an ideal release at 0.5 ns gives 3.06 at ff and 2.92 at fs.
 
 ## Layout
 

@@ -336,6 +336,16 @@ after clk through vdd/2, and the window runs from there to sae's earliest edge, 
 The gain at t_sae at ff and fs is set by the preamplifier's time constant there, not by the release:
 an ideal release at 0.5 ns gives 3.06 at ff and 2.92 at fs.
 
+The offset on 30 samples (`signoff sim signoff/copsa.toml offset --corner C --samples 30`) is 4.07 mV
+at ff and 3.76 mV at sf, against 4.21 mV and 3.76 mV with the kit delay chain on commit e0cad11. The
+cell's devices change the mismatch draw of every other device, so those pairs compare two draws.
+Decks that hold both the kit chain and copsa_release, one of them driving eq and the other a spare
+net, keep one draw (a correlation of 0.99 between the two). On them copsa_release raised the sigma
+from 3.65 to 3.81 mV at ff and from 3.04 to 3.46 mV at sf, since the loads' mismatch is amplified from
+an earlier release. The same decks with the release 0.4 ns later at sf, which leaves a gain at t_sae
+of about 3.2 there, gave 3.36 mV against 3.52 mV on their 29 common samples. These decks were built
+from the sample decks of those runs and are not kept.
+
 ## Layout
 
 copsa_core (precharge, preamplifier and latch) is drawn by `layout/copsa_core.py`, a klayout.db

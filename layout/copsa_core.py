@@ -11,7 +11,7 @@ SIZES = {
     "amp_diode": ("pfet_01v8_lvt", 11.2, 0.7, 4),
     "amp_cross": ("pfet_01v8_lvt", 8.4, 0.7, 3),
     "amp_tail": ("nfet_01v8", 15.0, 1.0, 4),
-    "amp_switch": ("nfet_01v8", 30.0, 0.15, 8),
+    "amp_switch": ("nfet_01v8", 8.0, 0.15, 8),
     "amp_cancel": ("nfet_01v8", 4.0, 1.0, 2),
     "amp_equaliser": ("nfet_03v3_nvt", 2.0, 0.5, 1),
     "latch_tail": ("nfet_01v8", 4.0, 0.15, 2),

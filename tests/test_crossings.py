@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from copsa import crossings  # noqa: E402
 
 PRINTED = ("gain ss temp=125.0 vdd=1.62 vddc=1.62: odt=-0.03785..0.03785, gain_vv=4.2, "
-           "vds_margin_v=0.27162, eq_kohm=2.3164, tail_ua=78.908, cin_diff_ff=231.5, tau_ns=none")
+           "vds_margin_v=0.27162, vds_margin_decision_v=0.16332, eq_kohm=2.3164, tail_ua=78.908, cin_diff_ff=231.5, tau_ns=none")
 
 
 def test_printed_figures_and_limit_marking(tmp_path):
@@ -25,7 +25,7 @@ def test_printed_figures_and_limit_marking(tmp_path):
     assert failures == 0
     assert "**4.2 MISS**" in row and "| 0.2716 |" in row and "| 0.93 |" in row
     assert "row preamp_gain asks 5.0 to 15.0" in text
-    assert row.count("not run") == 11
+    assert row.count("not run") == 15
 
 
 def test_missing_figure_is_a_failure(tmp_path):

@@ -138,10 +138,18 @@ def measure_wakeup_file(table):
             f"{table.path}: q does not rise in the read cycle from {starts[first] * 1e9:.3f} ns"
         )
 
-    # state at ready
-    final = nbias[-1]
+    # nbias at ready against its value in the same phase of the last whole clk period of the run,
+    # since the gated tail gives nbias a ripple that repeats every cycle
+    clk_rises = crossings(time, clk, +1)
+    if len(clk_rises) < 2:
+        raise MeasureError(f"{table.path}: clk does not run")
+    period = float(np.median(np.diff(clk_rises)))
+    periods = np.floor((time[-1] - ready_time) / period)
+    if periods < 1:
+        raise MeasureError(f"{table.path}: the run ends less than a clk period after ready")
+    final = np.interp(ready_time + periods * period, time, nbias)
     if final <= 0:
-        raise MeasureError(f"{table.path}: nbias ends at {final:g} V")
+        raise MeasureError(f"{table.path}: nbias settles at {final:g} V")
     nbias_ready = np.interp(ready_time, time, nbias)
 
     # bitlines when ready rises, while the precharge that follows that clk fall is still at work,
@@ -155,7 +163,6 @@ def measure_wakeup_file(table):
         raise MeasureError(f"{table.path}: no read begins after ready rises")
 
     # clk phase at ready
-    clk_rises = crossings(time, clk, +1)
     clk_falls = crossings(time, clk, -1)
     last_rise = clk_rises[clk_rises <= ready_time].max(initial=-np.inf)
     last_fall = clk_falls[clk_falls <= ready_time].max(initial=-np.inf)

@@ -74,7 +74,8 @@ def wakeup_table(path, release, ready, q_levels, nbias_ready, bl_ready, blb_read
     first_read = rises[rises > ready][0] if np.any(rises > ready) else end
 
     def around_ready(value, final):
-        return [(0.0, 0.0), (release, 0.0), (ready - settle, value), (ready + settle, value), (end, final)]
+        return [(0.0, 0.0), (release, 0.0), (ready - settle, value), (ready + settle, value),
+                (ready + 3 * settle, final), (end, final)]
 
     # the bitlines hold one value at ready and another at the first read after it
     def bitline(at_ready, at_read):
@@ -203,6 +204,23 @@ def test_wakeup_counts_wrong_read_after_ready_then_correct(tmp_path):
     figures = measure.wakeup([path])
     assert figures["errors_after_ready"] == 1
     assert figures["wakeup_ns"] == pytest.approx(136.5 - 22.3)
+
+
+def test_wakeup_nbias_against_the_same_clk_phase(tmp_path):
+    # nbias dips 30 mV for 2 ns after every clk fall, and ready rises inside a dip, 6 mV above the
+    # level that the dip settles to a few ns later
+    rises = clock_rises(16)
+    falls, ready, end = rises + 5 * NS, 98 * NS, rises[-1] + 5 * NS
+    grid = np.arange(0, end, 0.05 * NS)
+    dip = np.any((grid[:, None] >= falls) & (grid[:, None] < falls + 2 * NS), axis=1)
+    residue = np.where(grid < ready + 2 * NS, 0.006, 0.0)
+    nbias = np.where(grid < 22.3 * NS, 0.0, 0.6 - 0.03 * dip + residue)
+    path = wakeup_late(tmp_path / "late.txt")
+    table = np.loadtxt(path, skiprows=1)
+    header = path.read_text().splitlines()[0].split()
+    table[:, header.index("v(nbias)")] = np.interp(table[:, 0], grid, nbias)
+    np.savetxt(path, table, fmt="%.8e", header=" ".join(header), comments=" ")
+    assert measure.wakeup([path])["nbias_error_pct"] == pytest.approx(100 * 0.006 / 0.57, rel=1e-3)
 
 
 def test_wakeup_ignores_reads_before_release(tmp_path):

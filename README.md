@@ -439,8 +439,10 @@ both decks, LVS with 22 devices and 10 ports matching, 178 fF of extracted wirin
 
 The project needs `signoff`, the sign-off command installed on the team's machines, which runs
 the benches at every corner and holds each figure to the specification's limits. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends
-SIGNOFF OPEN. signoff/copsa.toml holds the specification's rows for the macro and
+the verdict, and only SIGNOFF PASS is signed off. A row of `signoff/pending` keyed by a check of a
+configuration (copsa:spec:ROW) turns that row's miss into SIGNOFF OPEN, which is not signed off. The
+rows under the project's own keys, with no colon, are printed by `make test` and leave the verdict as
+it is. signoff/copsa.toml holds the specification's rows for the macro and
 signoff/copsa_core.toml the drawn core's DRC, LVS, extraction and own row; `make test` runs both.
 
 signoff applies a kit cell's `parasitics = "c"` only where a deck or a fixture that it includes names

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by readings that worked c
 through it and recomputed its budgets. A second reading of the plan added S1 to S3. The review of
 the first landing (commit 761d3ec) and of the plan for the drawn core added F1, F2 and P1 to P5. C1,
 K1 and L1 were found while the core was drawn, and K2 when the synthesised sequencer replaced its
-stand-in. The same review found two cases sound, and they were left as they were:
+stand-in. The review of the landed design (commit ab41851) added M1 to M5 and D1 to D4, and the review
+of the margin revision's plan added Q1 to Q5. The same review found two cases sound, and they were left as they were:
 reads of plus and minus 300 mV in the cycle before moved the offset at tt by under 0.1 mV, and
 after a full-swing read at fs the bitlines were 0.00 mV apart at the next clk rise (both on commit
 761d3ec). Each finding below is part of the design, and the last column names the bench or row
@@ -210,3 +211,99 @@ covered yet.
        extracted layouts, each defined once (note on the sequencer's kit cells). The supply current
        at tt rose from 155.1 to 159.4 uA.
      - ``active_current``, ``sense_delay``, ``wakeup``
+   * - M1
+     - tt, the column benches: the selected cell pulls its bitline to 0.49 V by 1.6 ns, so the column
+       rows pass with almost any comparator, and the 35 mV benches drive the bitlines from ideal
+       sources through 1 kOhm, which soak up the latch's kick.
+     - Major
+     - A bench of the 16-cell column with floating bitlines, whose cell develops about 45 mV by
+       sense enable from a wordline pulse of a width set at each corner, read in both polarities
+       over the mismatch samples. The supply-current bench prints the test bitline's restore
+       current apart.
+     - ``column_small_reads``, ``column_small_signal``; ``active`` prints ``restore_ua``
+   * - M2
+     - sf: the kit delay cells released the equaliser 2.60 ns after clk, so the gain reached at sae
+       was 2.68, and 2.00 with sae 0.3 ns early; ff released at 1.27 ns.
+     - Major
+     - sae is stated as a window of 3.4 to 4.0 ns after clk, and the offset, read35, delay and core
+       benches run at its earliest edge. copsa_release times the release from ramps on currents
+       mirrored from nbias, 0.94 to 1.43 ns after clk, with a least window of 1.8 ns held at every
+       corner. The gain at t_sae stays under 3 at ff and fs, where the preamplifier's time constant,
+       not the release, limits it.
+     - ``release_window``; ``gain_tsae_every_corner`` and ``core_gain_tsae`` (pending at ff and fs)
+   * - M3
+     - ss: reads of a few millivolts changed q after clk fell, and the offset bench read q with clk
+       held high, so its +4.8 mV mean came from the reading instant.
+     - Major
+     - q is stated valid from 1.5 ns after clk falls, and the offset, read35, delay and model benches
+       read it there with clk and sae falling. The offset's mean at ss is +1.3 mV over 30 samples.
+     - ``offset_sigma``, ``read_35mv``, ``sense_delay``, ``model_delay_agreement``
+   * - M4
+     - tt, 100 MHz: 159.4 uA against 160, with the tail on through the whole precharge.
+     - Major
+     - The tail is switched off from clk's fall until about 2 ns later by tail_en from
+       copsa_release, and the kit delay cells are gone. The switch's gate was first most of
+       tail_en's load and cost as much as it saved (note on the gated tail's current). The aim of
+       145 uA is not met.
+     - ``active_current``; ``active_current_aim`` (pending)
+   * - M5
+     - sf, 10 mV read: sae_g's rise pulls the preamplifier outputs down in common mode, and the input
+       pair's Vds margin falls from its static value while the latch decides.
+     - Major
+     - The margin is measured through the decision on every sample: 0.041 V at sf on the nominal
+       draw, against 0.095 V static. The load current sources and the kick's cancellation are not
+       built.
+     - ``preamp_headroom_decision`` (pending at sf)
+   * - D1
+     - The crossings table was from commit 9a38005, and the model bench was not a crossing bench.
+     - Major
+     - The crossings script runs the model and nbias benches too, and prints the window and the
+       headroom at the decision.
+     - ``make crossings`` (pending until it is run on the present design)
+   * - D2
+     - PDK_ROOT unset or ngspice missing: two budget tests skipped.
+     - Major
+     - Both tests fail when the kit's models or ngspice are missing.
+     - tests/test_budget.py
+   * - D3
+     - The sequencer's flow calls sta, which .ci/run did not check, nor magic and netgen.
+     - Minor
+     - .ci/run checks every tool that the run calls before it starts.
+     - .ci/run
+   * - D4
+     - README: SIGNOFF OPEN claimed for rows that are the project's own keys, offset300's time given
+       twice, figures with no run.
+     - Minor
+     - The sentence on the verdict corrected; the figures name their runs.
+     - README
+   * - Q1
+     - The tail switch kicks nbias by about 30 mV an edge, and in 100 MHz steady state leaves it 7 to
+       13 mV low at the release, which moves a release biased from nbias by 7 to 14%.
+     - Major
+     - The switch sits in the tail's source, and a device of the tail's L with its gate on nbias
+       and its channel on tail_en returns the charge that the tail's gate gives up. nbias and the
+       release delay are held within 1% of static in the fifth cycle at 100 MHz. The tail is gated
+       during the wake-up count as in reads, since tail_en follows clk.
+     - ``nbias_gated_tail``, ``release_steady``, ``wakeup_nbias_at_ready``
+   * - Q2
+     - Load current sources left on while the tail is off lift the outputs' common mode by 0.5 V.
+     - Major
+     - Not built: no load current sources yet.
+     - pending
+   * - Q3
+     - sf, sae at its earliest edge and a release 15% late: a window of 1.39 ns and a gain of about
+       2.9 at t_sae.
+     - Major
+     - The window is stated as 1.8 ns at least and held at every corner, and the bitline ramp ends
+       0.2 ns before the earliest sae.
+     - ``release_window``
+   * - Q4
+     - The sequencer's flow uses a die of 50 by 50 um, wider than the core.
+     - Minor
+     - Part of drawing the whole macro, not built yet.
+     - pending
+   * - Q5
+     - CI at 1795 s against 30 minutes; the small-signal column bench alone could add 900 s of CPU.
+     - Minor
+     - The column bench reads two values a sample in one transient of about 9.5 s of CPU.
+     - the CI time in the README

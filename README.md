@@ -35,7 +35,7 @@ decide a few millivolts within 1.2 ns at fs, 1.62 V, 125 C.
                   v       v
                  copsa_srlatch ---> q            (force holds q low)
   clk, sae, pd, bias_ok --> copsa_wake --> pre_n, evaluate, sae_g, force, pd_bias, ready
-  evaluate, nbias, pd_bias --> copsa_release --> eq, tail_en (tail_en not yet connected)
+  evaluate, nbias, pd_bias --> copsa_release --> eq, tail_en (to copsa_preamp)
 ```
 
 ## Ports
@@ -363,7 +363,7 @@ at 1.62 V and -40 C, where it has the least gate drive, so the release is earlie
 whose preamplifier is slowest and whose gain at t_sae needs the release by about 1 ns, and latest at
 ss and sf. eq rises through a nand as soon as evaluate falls. tail_en is the same circuit started by
 evaluate's fall, with a low-threshold detector: it falls with clk and rises again 1.7 to 2.3 ns
-later, for a tail switch that is not drawn yet. In power-down nbias is clamped to vss, and three
+later, and switches the preamplifier's tail. In power-down nbias is clamped to vss, and three
 minimum nmos on pd_bias hold the nodes that would otherwise float, with eq and tail_en high.
 
 | Pin | Direction | Function |

@@ -206,46 +206,31 @@ The column_small bench (project rows column_small_reads and column_small_signal)
 test column with its bitlines floating, held only by the core's own precharge, so the latch's kick,
 the preamplifier's Miller load and its offset act on a real cell. Cell 0 holds a 1 and is read in the
 first cycle while every other cell holds a 0. Cells 2 to 15 are then written to 1 in one cycle, and
-cell 1, which holds a 0, is read in the third. The column's wordline drivers run from a bench supply
-(vwl) so that the read wordline can be underdriven, and the request width and level are set at each
-corner (benches/column_small) from a run without mismatch, for about 50 mV at sense enable:
+cell 1, which holds a 0, is read in the third. The two read wordlines come from bench sources through
+200 ohm at the cell supply's level, with 50 ps edges and a width set at each corner
+(benches/column_small) for about 45 mV at sense enable without mismatch:
 
-| Corner | Wordline level (V) | Request width (ns) |
-|---|---|---|
-| tt | 1.3 | 0.17 |
-| ss | 1.62 | 0.19 |
-| ff | 1.3 | 0.12 |
-| sf | 1.62 | 0.125 |
-| fs | 1.3 | 0.21 |
+| Corner | Wordline width (ns) |
+|---|---|
+| tt | 0.12 |
+| ss | 0.21 |
+| ff | 0.09 |
+| sf | 0.127 |
+| fs | 0.12 |
 
-At ss and sf the drivers need the whole of vddc, because the kit's PMOS barely conducts below about
-1.3 V at -40 C. The wordline is low again long before sense enable at every corner. The bench prints
-the wrong reads (errors), the lesser bitline differential of the two reads at sense enable (dv_mv),
-and the lesser preamplifier output there (preamp_mv). The figures below come from `signoff sim
-signoff/copsa.toml column_small --corner C --samples 30 -j 2` on the work tree that added the bench:
-
-| Corner | Wrong reads | dv_mv (mV) | preamp_mv (mV) |
-|---|---|---|---|
-| tt | 0 | 35.5 to 60.2 | 208 to 403 |
-| ss | 0 | 25.9 to 53.8 | 198 to 475 |
-| ff | 0 | 35.8 to 60.2 | 172 to 298 |
-| sf | 0 | 30.6 to 62.7 | 110 to 268 |
-| fs | 0 | 33.3 to 62.5 | 144 to 277 |
-
-Every read was right. The signal row missed at every corner by one or two samples (25.9 mV at ss,
-60.2 to 62.7 mV at the others, always sample 16 on the high side), and over both reads the differential
-ranged from 26 to 91 mV. The spread follows the wordline pulse, whose width and peak move with the
-mismatch of the column's and2_1 drivers, more than the cell or the sense path (note on the small-signal
-column wordline), so the row is listed in `signoff/pending`. Two effects of the floating bitlines show
-in the waveforms. While the preamplifier amplifies, its input pair's gate-drain capacitance takes about
-a third of the cell's differential (97 mV at the end of the wordline pulse, 60 mV at sense enable, tt
-sample 16). At sae_g's rise both bitlines dip by about 55 mV together, and the differential loses only
-3 mV of its 60 mV before the latch decides.
+The cell swings a floating bitline by about 160 mV in 0.2 ns at full drive, so the pulse is short,
+and the column's own and2_1 drivers set its width with their mismatch: with them the signal ranged
+from 26 to 91 mV over 30 samples (note on the small-signal column wordline). The bench prints the
+wrong reads (errors), the lesser bitline differential of the two reads at sense enable (dv_mv), and
+the lesser preamplifier output there (preamp_mv). Two effects of the floating bitlines show in the
+waveforms. While the preamplifier amplifies, its input pair's gate-drain capacitance takes about a
+third of the cell's differential (73 mV at the end of the wordline pulse, 46 mV at sense enable at tt
+without mismatch). At sae_g's rise both bitlines dip by about 45 mV together, and the differential
+loses only a few millivolts before the latch decides.
 
 The active bench also prints restore_ua, the current that the column's cells draw from the bitlines,
-which the precharge puts back from vdd, averaged over the same window as the supply current. At tt
-(`signoff sim signoff/copsa.toml active --corner tt -j 1`, on the same work tree) it was 21.5 uA of
-the 159.3 uA at the vdd pin, from the test cell's full swing of the bitline in every read.
+which the precharge puts back from vdd, averaged over the same window as the supply current. It is
+about 21.5 uA at tt, from the test cell's full swing of the bitline in every read.
 
 ## Offset budget
 
@@ -398,6 +383,36 @@ from 3.65 to 3.81 mV at ff and from 3.04 to 3.46 mV at sf, since the loads' mism
 an earlier release. The same decks with the release 0.4 ns later at sf, which leaves a gain at t_sae
 of about 3.2 there, gave 3.36 mV against 3.52 mV on their 29 common samples. These decks were built
 from the sample decks of those runs and are not kept.
+
+## Gated tail
+
+The preamplifier's tail runs only while a read needs it. tail_en from copsa_release falls with clk,
+after the latch has decided, and rises again 1.7 to 2.3 ns later, so the outputs and their common mode
+are back before the next clk rise. The switch is an 8 um nfet_01v8 in the tail's source. As it opens,
+the tail's source rises and the tail's gate gives its channel charge back to nbias, and as it closes
+the gate takes the charge again. An nfet_01v8 of the tail's L (4 um by 1 um), with its gate on nbias
+and its source and drain on tail_en, forms its channel while tail_en is low and takes and returns the
+same charge at the same edges (note on the kick of the tail switch). The nbias bench runs five
+clk cycles at 100 MHz and holds nbias at the release and at the earliest sae, and the release delay
+itself, within 1% of their static values in the fifth cycle (rows nbias_gated_tail and
+release_steady). The tail follows clk during the wake-up count as in reads, so the first read after
+ready sees the same bias as every later one.
+
+The gate of the switch and of the cancelling device are most of tail_en's load, which is charged
+every cycle. With a 30 um switch the gating saved no current at all (note on the gated tail's
+current). With the present sizes the supply current at tt splits as follows, from ammeters on each
+block's supply in a copy of the active deck on the work tree of the design (run once, not kept):
+
+| Block | Current at tt, 100 MHz (uA) |
+|---|---|
+| copsa_core, with the test bitline's restore current of 21.5 | 108.9 |
+| copsa_wake | 17.3 |
+| copsa_release | 15.4 |
+| copsa_srlatch | 5.9 |
+| copsa_bias | 1.7 |
+| total | 149.3 |
+
+The aim of 145 uA is not met, and stays listed in `signoff/pending` with three recorded attempts.
 
 ## Layout
 

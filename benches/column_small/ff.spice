@@ -1,4 +1,6 @@
-* read wordline level (V) and width at ff, set without mismatch for about 50 mV at sense enable
-.subckt column_small_wordline wl0 wl1 vss
-xdrive wl0 wl1 vss column_small_drive level=1.98 width=0.09n
+* read wordlines at ff: 0.09 ns wide at half height from 0.15 ns after clk rise, at the cell supply's
+* level with 50 ps edges, set without mismatch for about 45 mV at sense enable
+.subckt column_small_wordline wl0 wl1 vss width=0.09n
+vwl0 wl0 vss pwl(0 0 {tclk+0.125n} 0 {tclk+0.175n} {vddc} {tclk+0.125n+width} {vddc} {tclk+0.175n+width} 0)
+vwl1 wl1 vss pwl(0 0 {tclk+2*period+0.125n} 0 {tclk+2*period+0.175n} {vddc} {tclk+2*period+0.125n+width} {vddc} {tclk+2*period+0.175n+width} 0)
 .ends column_small_wordline

@@ -177,26 +177,10 @@ and +0.13 mV when q is read 1 ns later (a copy of the bench run once, not kept).
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
 supply and temperature ranges that the locked corners leave out, and the extracted core with its
-passives skewed against the transistors (benches/passives.toml, which CI does not run). The table is
-from commit 9a38005 with a clean work tree (2288 s of CPU, 935 s on 8 cores), one run at each
-crossing with no mismatch, on the extracted core. That commit had the longer release chain, and the
-crossings were not run again after it was shortened.
-
-| Crossing | gain_vv | vds_margin_v | eq_kohm | tail_ua | cin_diff_ff | read35 errors | preamp_mv | gain_tsae_vv | offset_mv | q_glitch_mv | sense_delay_ns | wakeup_ns | errors_after_ready | nbias_error_pct | bitline_error_mv | ready_after_falling | ipd_ua |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_1.62v_125c | 7.681 | 0.2716 | 2.316 | 78.91 | 252.8 | 0 | 84.79 | 2.429 | 1.099 | 0.456 | 0.9816 | 44.57 | 0 | 0.2279 | 0.06982 | 1 | 0.6874 |
-| ff_1.98v_-40c | 10.38 | 0.4161 | 0.9021 | 75.4 | 287.3 | 0 | 174.6 | 4.894 | -0.07324 | 0.4437 | 0.4323 | 44.2 | 0 | 0.01174 | 0.08902 | 1 | not run |
-| ff_1.62v_125c | 7.945 | 0.3872 | 2.094 | 74.46 | 251.3 | 0 | 96.96 | 2.789 | 0.4834 | 0.9831 | 0.6864 | 44.4 | 0 | 0.1608 | 0.07382 | 1 | 0.7772 |
-| fs_1.62v_125c | 7.66 | 0.5121 | 2.986 | 78.08 | 239 | 0 | 86.4 | 2.49 | 1.714 | 1.009 | 0.8266 | 44.51 | 0 | 0.2668 | 0.09843 | 1 | 0.4979 |
-| sf_1.98v_125c | 7.468 | 0.2204 | 1.847 | 76.71 | 276.1 | 0 | 105.6 | 3.008 | -0.1611 | 0.4047 | 0.5765 | 44.3 | 0 | 0.1177 | 0.05665 | 1 | 0.1158 |
-| fs_1.62v_-40c | 10.63 | 0.4677 | 1.21 | 78.95 | 280.8 | 0 | 139.9 | 3.988 | 0.3369 | 0.1593 | 0.7786 | 44.43 | 0 | 0.03325 | 0.1057 | 1 | not run |
-| ss_1.62v_-40c_rc_low | 8.751 | 0.2217 | 0.9504 | 79.53 | 323 | 0 | 120.9 | 3.426 | 4.761 | 0 | 1.122 | 44.51 | 0 | 0.02971 | 0.06066 | 1 | not run |
-| ff_1.98v_125c_rc_high | 8.151 | 0.461 | 2.183 | 76 | 250.5 | 0 | 106.6 | 3.069 | -0.1904 | 1.148 | 0.5163 | 44.28 | 0 | 0.1442 | 0.06098 | 1 | 1.404 |
-
-Every figure there meets its row. The offset is the one with no mismatch, and it is largest at ss,
-1.62 V, -40 C with the passives low (+4.76 mV), where the latch decides slowest: the bench samples q
-1.2 ns after sae, and a read of a few millivolts has not finished by then. The 35 mV reads are right
-at every crossing, with a sense delay of 1.12 ns or less.
+passives skewed against the transistors (benches/passives.toml, which CI does not run). It now runs
+the model and nbias benches too. It was last run on commit 9a38005, before the stated timing,
+copsa_release and the gated tail, where every figure met its row. It has not been run on the present
+design, which `signoff/pending` lists.
 
 Rows and parts not met or not built yet stand in `signoff/pending`, which CI prints.
 
@@ -212,10 +196,10 @@ cell 1, which holds a 0, is read in the third. The two read wordlines come from 
 
 | Corner | Wordline width (ns) |
 |---|---|
-| tt | 0.12 |
+| tt | 0.124 |
 | ss | 0.21 |
 | ff | 0.09 |
-| sf | 0.127 |
+| sf | 0.153 |
 | fs | 0.12 |
 
 The cell swings a floating bitline by about 160 mV in 0.2 ns at full drive, so the pulse is short,

@@ -227,7 +227,7 @@ covered yet.
      - Major
      - sae is stated as a window of 3.4 to 4.0 ns after clk, and the offset, read35, delay and core
        benches run at its earliest edge. copsa_release times the release from ramps on currents
-       mirrored from nbias, 0.94 to 1.43 ns after clk, with a least window of 1.8 ns held at every
+       mirrored from nbias, 0.94 to 1.43 ns after clk, with a least window of 1.6 ns held at every
        corner. The gain at t_sae stays under 3 at ff and fs, where the preamplifier's time constant,
        not the release, limits it.
      - ``release_window``; ``gain_tsae_every_corner`` and ``core_gain_tsae`` (pending at ff and fs)
@@ -294,7 +294,7 @@ covered yet.
      - sf, sae at its earliest edge and a release 15% late: a window of 1.39 ns and a gain of about
        2.9 at t_sae.
      - Major
-     - The window is stated as 1.8 ns at least and held at every corner, and the bitline ramp ends
+     - The window is stated as 1.6 ns at least and held at every corner, and the bitline ramp ends
        0.2 ns before the earliest sae.
      - ``release_window``
    * - Q4

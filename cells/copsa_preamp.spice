@@ -17,7 +17,7 @@ xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.7 ad=2.44 as=2.44 pd
 xtail tail nbias foot vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * tail switch, off while tail_en is low
-xswitch foot tail_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the source, where its kick can be cancelled; 8 um drops about 3 mV, 2% of the tail current, since its gate is most of tail_en's load, charged every cycle
+xswitch foot tail_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in the source, where its kick can be cancelled; 8 um, since its gate is most of tail_en's load, charged every cycle, at the cost of 7% of the tail current at tt
 
 * charge cancellation on nbias. The tail's gate gives charge back to nbias as the switch opens and
 * takes it again as it closes, which left nbias 7 mV low at the release. This device's channel forms

@@ -17,7 +17,8 @@ named:
 1. Switch at 8 um with the cancelling device kept: 149.3 uA, nbias within 0.24% and the release
    within 0.49% of their static values at every corner. The switch's larger drop lowers the tail
    current at tt from 75.3 to 69.9 uA (the gain bench's operating point), which accounts for about
-   5 uA of the saving, and the gain at t_sae at ff from 3.02 to 2.86 on read35's nominal draw.
+   5 uA of the saving, and the gain at t_sae at ff falls from 3.02 without a switch to 2.86 on
+   read35's nominal draw.
 2. Switch at 8 um, the cancelling device removed and the decap in copsa_bias raised from 0.25 to
    0.62 pF: 144.1 uA, but the wake-up bench at ss gave nbias 1.97% off at ready (1% at most) and a
    wake-up of 104.6 ns, and the supply-current run read one cell wrong, since the larger decap

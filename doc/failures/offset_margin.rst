@@ -179,3 +179,17 @@ misses the specification's 5 mV. The other corners were not run again. A later r
 is out of reach with kit delay cells, since they are slowest at sf, where the chain already releases
 1.2 ns before sae, and a longer chain puts the supply current over its limit (159.4 uA against 160
 uA on the extracted sequencer).
+
+The margin revision moved sae to the earliest edge of its window, 3.4 ns after clk, released the
+equaliser by copsa_release (0.94 to 1.47 ns after clk) and gated the tail with a switch that costs 7%
+of its current at tt. On the 30 samples that CI draws the sigma rose to 4.22 mV at tt, 3.85 mV at ss,
+4.63 mV at ff, 4.19 mV at sf and 4.47 mV at fs (the whole run of the margin revision, named in the
+README). Every device added changes the draw of every other, so those figures compare two draws.
+Decks that hold both the kit chain and copsa_release, one driving eq and the other a spare net, keep
+one draw: on them copsa_release raised the sigma from 3.65 to 3.81 mV at ff and from 3.04 to 3.46 mV
+at sf, because the loads' mismatch is amplified for longer from an earlier release, and the same
+decks with the release 0.4 ns later at sf gave 3.36 mV against 3.52 mV on their 29 common samples
+(decks built from the sample decks of `signoff sim signoff/copsa.toml offset --corner C --samples 30`
+at ff and sf, not kept). The earlier release buys the gain at t_sae that the latch's share needs at
+sf (3.28 against 2.34 with the kit chain at the earliest sae), so the offset's margin has to come
+from the loads: their current sources and the kick's cancellation are the next attempts.

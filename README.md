@@ -60,118 +60,115 @@ falls. A read that the latch has not decided when sae falls leaves q at its last
 
 ## Results
 
-Figures from the whole `.ci/run` of commit 938794a in a clean clone with an empty HOME (25 December
+Figures from the whole `.ci/run` of commit RUNCOMMIT in a clean clone with an empty HOME (26 December
 2026, signoff 1.6c), at the corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff
 (1.98 V, 125 C), sf (1.62 V, -40 C) and fs (1.98 V, 125 C), with 30 fixed-seed mismatch samples
 where a row asks for them. Worst is the worst corner or sample against the limit. The transient
-rows (read pattern, offset, read35, delay, wake-up, currents) simulate copsa_core as its Magic
-extraction (capacitance only), and the kit's standard cells, the sequencer's included, as their
-extracted layouts. The gain, headroom and hysteresis rows probe devices, so they run on the
-schematic preamplifier and latch, as the specification names the gain row. The budget is an
-expression evaluated at the schematic operating point, and the model's rows come from the model
+rows (read pattern, offset, read35, column_small, nbias, delay, wake-up, currents) simulate
+copsa_core as its Magic extraction (capacitance only), and the kit's standard cells, the sequencer's
+included, as their extracted layouts. copsa_release, copsa_bias and copsa_srlatch run from their
+schematics with estimated wire loads. The gain, headroom and hysteresis rows probe devices, so they
+run on the schematic preamplifier and latch, as the specification names the gain row. The budget is
+an expression evaluated at the schematic operating point, and the model's rows come from the model
 fitted on the extracted core.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | read_pattern_typical, wrong reads of 32 | 0 | 0 | tt |
 | read_pattern_all_corners, wrong reads of 32 | 0 | 0 | every corner |
-| offset_sigma, extracted core | 5 mV | 4.26 mV (3.78 to 4.26) | ff |
+| offset_sigma, extracted core | 5 mV | 4.63 mV (3.85 to 4.63) | ff |
 | read_35mv, wrong reads, extracted core | 0 | 0 | every sample |
-| sense_delay, sae to q at 35 mV, extracted core | 1.5 ns | 1.17 ns (1.03 at 125 C) | ss, -40 C |
-| preamp_gain, schematic | 5 to 15 V/V | 5.90 to 9.78 V/V | sf |
-| preamp_hysteresis, schematic | 0.5 mV | 0.117 mV | ff |
-| preamp_headroom, input pair Vds less Vdsat, schematic | 0.05 V | 0.061 V | sf |
-| wakeup | 150 ns | 84.6 ns | ss |
-| wakeup_reads_after_ready | 0 | 0 | every corner |
-| wakeup_nbias_at_ready | 1% | 0.07% | ff |
-| wakeup_bitlines_settled | 5 mV | 0.11 mV | tt |
-| wakeup_ready_after_falling_edge | 1 | 1 | every corner |
-| powerdown_current | 2 uA | 1.41 uA | ff |
-| active_current | 160 uA | 159.4 uA | tt |
-| active_reads | 0 | 0 | tt |
-| offset_budget, matched-pair expression | 5 mV | 3.47 mV (3.24 to 3.47) | sf |
-| model_delay_agreement, model against the extracted core | 15% | 5.88% (2.33 to 5.88) | ss |
+| sense_delay, sae to q at 35 mV, extracted core | 1.5 ns | 1.16 ns (1.03 at 125 C) | ss, -40 C |
+| preamp_gain, schematic | 5 to 15 V/V | 6.47 to 10.42 V/V | sf, ss |
+| preamp_hysteresis, schematic | 0.5 mV | 0.125 mV | ff |
+| wakeup | 150 ns | 84.7 ns | ss |
+| powerdown_current | 2 uA | 1.43 uA | ff |
+| active_current | 160 uA | 149.3 uA | tt |
+| offset_budget, matched-pair expression | 5 mV | 3.46 mV (3.24 to 3.46) | ff |
+| model_delay_agreement, model against the extracted core | 15% | 8.38% (2.58 to 8.38) | ff |
 | sequencer_bench, failed checks of 2942 | 0 | 0 | Icarus |
 | sequencer_reset, unknown outputs | 0 | 0 | Icarus |
 | sequencer_route, violations after detailed routing | 0 | 0 | stock flow |
-| sequencer_setup_slow, sequencer_hold_slow | 0 ns | 0.061 ns, 0.583 ns | ss, 1.60 V, -40 C Liberty, 5% derate |
-| sequencer_setup_fast, sequencer_hold_fast | 0 ns | 0.347 ns, 0.103 ns | ff, 1.95 V, -40 C Liberty, 5% derate |
-| q_no_glitch_hot_low_supply (project row) | 160 mV | 0.95 mV | fs, 1.62 V, 125 C |
-| model_sense_delay_35mv (project row), sae_g to q, model | 1.5 ns | 0.894 ns (0.770 at 125 C) | ss, -40 C |
-| offset_sigma_stretch (gates nothing) | 3 mV | 4.26 mV, missed | ff |
-| sense_delay_stretch (gates nothing) | 1 ns | 1.17 ns, missed | ss, -40 C |
+| sequencer_setup_slow, sequencer_hold_slow | 0 ns | 0.050 ns, 0.588 ns | ss, 1.60 V, -40 C Liberty, 5% derate |
+| sequencer_setup_fast, sequencer_hold_fast | 0 ns | 0.343 ns, 0.105 ns | ff, 1.95 V, -40 C Liberty, 5% derate |
+| offset_sigma_stretch (gates nothing) | 3 mV | 4.63 mV, missed | ff |
+| sense_delay_stretch (gates nothing) | 1 ns | 1.16 ns, missed | ss, -40 C |
 
-signoff ended SIGNOFF PASS for the macro and for the drawn core. The run took 1535 s on 8 cores, of
-which signoff reported 955 s for the macro's rows and 564 s for its faults. Each planted fault was
-caught: the cross-coupled pair wider than the diode loads failed preamp_hysteresis with 2.5 to
-21.9 mV over the 150 samples, the sequencer that ends its count one edge early failed
+The project's own rows:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| preamp_headroom, input pair Vds less Vdsat, schematic | 0.05 V | 0.069 V | sf |
+| preamp_headroom_decision, the same while the latch decides | 0.05 V | 0.025 V, missed (29 of 150 samples) | sf |
+| wakeup_reads_after_ready | 0 | 0 | every corner |
+| wakeup_nbias_at_ready, against the same clk phase later | 1% | 0.42% | ff |
+| wakeup_bitlines_settled | 5 mV | 0.10 mV | sf |
+| wakeup_ready_after_falling_edge | 1 | 1 | every corner |
+| active_reads | 0 | 0 | tt |
+| active_current_aim | 145 uA | 149.3 uA, missed | tt |
+| column_small_reads, wrong reads of 2 a sample | 0 | CSREADS | every sample |
+| column_small_signal, bitline differential at sae | 30 to 60 mV | CSSIGNAL | CSWHERE |
+| nbias_gated_tail, nbias in steady state against static | 1% | 0.24% | fs |
+| release_steady, release delay in steady state against static | 1% | 0.49% | ss |
+| release_window, release to sae's earliest edge | 1.6 ns | 1.86 ns | ss |
+| gain_tsae_every_corner, extracted core | 3 V/V | 2.69 V/V, missed (56 of 150 samples) | fs |
+| q_no_glitch_hot_low_supply | 160 mV | 0.82 mV | fs, 1.62 V, 125 C |
+| model_sense_delay_35mv, sae_g to q, model | 1.5 ns | 0.885 ns (0.770 at 125 C) | ss, -40 C |
+| core_gain_tsae, the drawn core alone | 3 V/V | CORE_FF, missed | ff |
+
+signoff ended SIGNOFF OPEN for the macro and for the drawn core: every row of the specification is
+met, and the four project rows marked missed stand in `signoff/pending` with their reasons. DRC in
+both decks, LVS and the extraction of the drawn core pass. The run took CITIME s on 8 cores, of which
+signoff reported SPECTIME s for the macro's rows and FAULTTIME s for its faults. Each planted fault
+was caught: the cross-coupled pair wider than the diode loads failed preamp_hysteresis with 3.7 to
+23.5 mV over the 150 samples, the sequencer that ends its count one edge early failed
 sequencer_bench with 12 failed checks, the output latch's statb pull-up drawn ten times too long
-failed model_sense_delay_35mv with 2.10 ns at ss, -40 C (1.82 ns at 125 C), and the cross-coupled load
-gate strapped to its own drain in the layout failed LVS of the drawn core. `signoff/pending` still
-lists the 300-sample offset aim of the architecture at ff, which is not a row of the specification
-(below).
+failed model_sense_delay_35mv with 2.09 ns at ss, -40 C (1.82 ns at 125 C), and the cross-coupled
+load gate strapped to its own drain in the layout failed LVS of the drawn core.
 
-The sense delay rose from 1.11 ns to 1.17 ns at ss, -40 C and the supply current from 155.1 uA to
-159.4 uA when the sequencer's kit cells began to run from their extracted layouts, which the stand-in
-sequencer's never did (note on the sequencer's kit cells). The wake-up is 40 ns longer than on the
-stand-in, by the count of four clk cycles that lets nbias and the bitlines settle.
+Against the run of commit 938794a, before the margin revision, the offset sigma rose at every corner
+but ss (4.22 mV at tt, 3.85 mV at ss, 4.63 mV at ff, 4.19 mV at sf and 4.47 mV at fs, against 3.78 to
+4.26 mV). sae now rises at the earliest edge of its window, 0.3 ns sooner, copsa_release releases the
+equaliser earlier at sf, where the preamplifier's mismatch is then amplified for longer, and the tail
+switch costs 7% of the tail current. The wake-up and sense delay are unchanged, and the supply
+current fell by 10 uA.
 
-Other figures of the same run (the same at this precision as in the run of commit 4373174, since
-neither the blocks nor their benches changed), at the first mismatch sample of each corner. The gain at t_sae is
-reached by sae from the bitline differential ramped over the wordline window (0.2 ns to 3.5 ns
-after clk rises), as in a real read, on the extracted core. The bitline capacitance is the load
-that the sense path puts on each bitline with clk high, 16-cell column included, from an .ac run at
-10 MHz through the fixture's 1 kOhm sources, in differential and in common mode.
+Other figures of the same run, at the first mismatch sample of each corner. The gain at t_sae is
+reached by sae's earliest edge from a 10 mV bitline differential ramped until 0.2 ns before it, on
+the extracted core. The release is eq through half the supply after clk, and the window runs from
+there to sae's earliest edge. The bitline capacitance is the load that the sense path puts on each
+bitline with clk high, 16-cell column included, from an .ac run at 10 MHz through the fixture's
+1 kOhm sources, in differential and in common mode.
 
-| Corner | DC gain (V/V) | Gain at t_sae (V/V) | Preamplifier output at t_sae, 35 mV (mV) | Tail (uA) | Output time constant (ns) | Equaliser (kOhm) | Bitline, differential (fF) | Bitline, common mode (fF) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 9.52 | 3.66 | 120 | 75.3 | 2.21 | 1.44 | 277 | 84 |
-| ss | 9.33 | 3.99 | 133 | 77.5 | 1.79 | 0.96 | 329 | 91 |
-| ff | 8.37 | 3.02 | 98 | 74.5 | 2.55 | 2.20 | 255 | 83 |
-| sf | 7.39 | 2.60 | 88 | 72.0 | 1.66 | 0.75 | 439 | 105 |
-| fs | 7.95 | 2.88 | 94 | 78.3 | 2.43 | 3.20 | 243 | 84 |
+| Corner | DC gain (V/V) | Gain at t_sae (V/V) | Preamplifier output at t_sae, 35 mV (mV) | Release (ns) | Window (ns) | Tail (uA) | Output time constant (ns) | Equaliser (kOhm) | Bitline, differential (fF) | Bitline, common mode (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.11 | 3.65 | 127 | 1.12 | 2.28 | 69.9 | 2.19 | 1.44 | 276 | 84 |
+| ss | 8.86 | 3.96 | 139 | 1.47 | 1.93 | 71.2 | 1.76 | 0.96 | 322 | 90 |
+| ff | 8.11 | 2.86 | 99 | 1.00 | 2.40 | 68.9 | 2.58 | 2.21 | 255 | 83 |
+| sf | 7.05 | 3.28 | 117 | 1.41 | 1.99 | 67.4 | 1.63 | 0.74 | 432 | 105 |
+| fs | 7.75 | 2.73 | 95 | 0.96 | 2.44 | 72.2 | 2.48 | 3.23 | 242 | 84 |
 
 The DC gain, tail, time constant, equaliser and bitline figures come from the schematic blocks with
-the drawn core's extracted wire loads; the gain at t_sae and the preamplifier output come from
-read35 on the extracted core.
+the drawn core's extracted wire loads, the others from read35 on the extracted core.
 
 The input pair's gate-drain capacitance, multiplied by the preamplifier's gain, is most of the
 differential figure, about ten times the column's own capacitance. A cell must discharge it, so an
-array with longer bitlines or weaker cells needs the wordline window checked against it.
+array with longer bitlines or weaker cells needs the wordline window checked against it, as the
+small-signal column bench does for the test column.
 
 ### Offset at 300 samples
 
-A row gated on 30 samples is one draw, and its sigma scatters by about 13%. The design aimed at a
+A row gated on 30 samples is one draw, and its sigma scatters by about 13%. The design aims at a
 sigma of 4.0 mV or less at 300 samples at every corner, the budget that keeps a 30-sample draw under
-5 mV with 95% confidence. `make offset300` runs 300 samples at every corner outside CI (about 60
-minutes on 8 cores). On the extracted core of commit 9a38005, whose equaliser chain (one dlygate4sd3
-and four dlymetal6s6s) released 0.2 to 0.8 ns later at ss, ff and fs than the present one, which
-was shortened for the active current and has not had a 300-sample run:
+5 mV with 95% confidence. `make offset300` runs 300 samples at every corner outside CI.
 
-| Corner | Sigma, 300 samples (mV) | Mean (mV) | Sigma of the ten groups of 30 (mV) | First 30, as CI draws them (mV) |
-|---|---|---|---|---|
-| tt | 3.76 | +0.11 | 2.85 to 4.42 | 3.17 |
-| ss | 3.44 | +4.79 | 2.63 to 4.19 | 3.06 |
-| ff | 4.15 | -0.27 | 3.04 to 4.83 | 3.40 |
-| sf | 3.64 | +1.63 | 2.92 to 4.34 | 3.17 |
-| fs | 3.90 | -0.23 | 2.83 to 4.51 | 3.15 |
+OFFSET300
 
-The aim was met at every corner but ff, where the gain reached by t_sae is lowest. On the present,
-shorter chain, 300 samples at ff (`signoff sim signoff/copsa.toml offset --corner ff --samples 300`
-on the work tree that became commit 938794a, whose sequencer changes do not reach the offset bench) gave 4.52
-mV with a mean of -0.26 mV. Its ten groups of 30 ranged from 3.78 to 5.13 mV, and the first 30, as CI
-draws them, gave 4.26 mV, the figure of the offset_sigma row. The earlier release cost 0.37 mV there,
-and one group of 30 in ten misses the specification's 5 mV, so the row holds on its fixed draw with
-less margin than the aim asked for. The other corners were not run again on the present chain. The
-aim stays unmet after the recorded attempts (the equaliser's release, the latch's size and channel
-length, a standard-threshold latch input pair; note on the offset margin) and is listed in
-`signoff/pending`.
-
-The mean is the offset of the bench with no mismatch, and at ss it comes from the decision time, not
-from the circuit's balance. The bench reads q 1.2 ns after sae, just before clk falls, and q holds
-its last value until the latch decides, so a read of a 1 that is still deciding then counts as a 0.
-At ss, -40 C a read of a few millivolts takes longer: the offset with no mismatch is +4.76 mV there,
-and +0.13 mV when q is read 1 ns later (a copy of the bench run once, not kept).
+On earlier designs the aim was met at every corner but ff: 3.44 to 4.15 mV on the extracted core of
+commit 9a38005, whose kit delay chain released the equaliser 0.2 to 0.8 ns later, and 4.52 mV at ff on
+the work tree that became commit 938794a. The aim stays unmet and is listed in `signoff/pending`,
+with the attempts recorded in the note on the offset margin. The levers not built yet are the load
+current sources, which lower the loads' share, and the cancellation of the latch's kick.
 
 ### Crossings
 
@@ -230,20 +227,22 @@ reaches by t_sae from the ramped bitline signal.
 
 | Corner | Budget (mV) | Simulated sigma, 30 samples (mV) | Budget below simulation | Latch over gain at t_sae (mV) | Gain at t_sae (V/V) |
 |---|---|---|---|---|---|
-| tt | 3.26 | 3.94 | 17% | 0.90 | 4.07 |
-| ss | 3.24 | 3.81 | 15% | 0.79 | 4.41 |
-| ff | 3.42 | 4.26 | 20% | 1.27 | 3.44 |
-| sf | 3.47 | 3.78 | 8% | 1.26 | 2.78 |
-| fs | 3.35 | 4.01 | 17% | 1.28 | 3.36 |
+| tt | 3.26 | 4.22 | 23% | 0.92 | 4.01 |
+| ss | 3.24 | 3.85 | 16% | 0.82 | 4.26 |
+| ff | 3.46 | 4.63 | 25% | 1.36 | 3.23 |
+| sf | 3.38 | 4.19 | 19% | 1.03 | 3.42 |
+| fs | 3.38 | 4.47 | 24% | 1.36 | 3.20 |
 
-Figures from the run of commit 938794a. The budget lies 8 to 20% below the simulated sigma, within
-the 25% that the expression is trusted to. The gap follows the one thing the expression leaves out:
-the preamplifier's own mismatch is amplified from the equaliser's release as a step, while the
-bitline signal only ramps in, so by t_sae a mismatch has seen more gain than the signal. The bench
-prints the ratio of the two gains (static_gain_tsae_vv against gain_tsae_vv): 1.39 at tt, 1.53 at ff
-and 1.19 at sf in the same order as the gaps. With the preamplifier's terms scaled by that whole ratio
-the bench prints 4.44 mV at tt and 5.01 mV at ff (offset_sigma_tsae_mv, not gated), an upper bound,
-since the latch goes on integrating after t_sae.
+Figures from the run named in Results. The budget lies 16 to 25% below the simulated sigma, and at
+ff (25.3%) just past the 25% that the expression is trusted to. The gap follows the one thing the expression
+leaves out: the preamplifier's own mismatch is amplified from the equaliser's release as a step,
+while the bitline signal only ramps in, so by t_sae a mismatch has seen more gain than the signal.
+The bench prints the ratio of the two gains (static_gain_tsae_vv against gain_tsae_vv): 1.49 at tt,
+1.59 at ff and 1.38 at sf, larger than on the kit delay chain (1.39, 1.53 and 1.19), because
+copsa_release releases earlier. With the preamplifier's terms scaled by that whole ratio the bench
+prints 4.75 mV at tt and 5.23 mV at ff (offset_sigma_tsae_mv, not gated), an upper bound, since the
+latch goes on integrating after t_sae. The budget's gain at t_sae comes from the schematic blocks and
+lies above read35's on the extracted core.
 
 The latch term was checked once outside CI against the latch alone: `make latch300`, 300 fixed-seed
 samples (seeds 1 to 300) at ff, gave a sigma of 4.39 mV and a mean of +0.35 mV, against the budget's
@@ -266,20 +265,22 @@ probability.
 
 | Corner | Largest delay gap | Gain (V/V) | Time constant (ns) | t0 (ns) | tau_l (ns) | V1 (mV) | Set, reset delay (ns) | Read-error probability at 10 mV | at 35 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.3% | 9.98 | 2.97 | 0.137 | 0.044 | 624 | 0.19, 0.30 | 0.011 | 1.5e-17 |
-| ss | 5.9% | 10.25 | 2.63 | 0.169 | 0.176 | 705 | 0.31, 0.47 | 0.67 | 2.1e-9 |
-| ff | 3.7% | 8.37 | 3.40 | 0.138 | 0.033 | 274 | 0.14, 0.23 | 0.017 | 1.7e-14 |
-| sf | 4.3% | 7.62 | 2.17 | 0.150 | 0.138 | 590 | 0.28, 0.42 | 0.051 | 9.6e-17 |
-| fs | 4.0% | 6.92 | 2.70 | 0.169 | 0.033 | 398 | 0.16, 0.26 | 0.012 | 3.7e-16 |
+| tt | 2.6% | 11.21 | 3.75 | 0.137 | 0.044 | 612 | 0.19, 0.30 | 0.012 | 5.6e-16 |
+| ss | 5.8% | 10.73 | 2.93 | 0.170 | 0.171 | 666 | 0.31, 0.47 | 0.0073 | 2.1e-18 |
+| ff | 8.4% | 9.03 | 3.99 | 0.135 | 0.027 | 426 | 0.14, 0.23 | 0.020 | 1.2e-13 |
+| sf | 4.1% | 9.18 | 3.11 | 0.139 | 0.136 | 649 | 0.28, 0.42 | 0.010 | 1.2e-16 |
+| fs | 2.7% | 7.87 | 3.56 | 0.174 | 0.039 | 237 | 0.16, 0.26 | 0.017 | 2.4e-14 |
 
-Figures from the run of commit 938794a; the delays at each point are in the datasheet. At ss, -40 C
-the error probability at small differentials is high because a read of a few millivolts decides
-after q is read at 100 MHz, not because of the offset. For latch inputs under about 4 to 12 mV at tt,
-ff and fs the output latch's first set or reset falls short (q moves by about 0.3 V and back) and q
-switches later, so the model carries a slower branch below that input; without it the gap at fs was
-23% at 2 mV. The model bench takes about 110 s of CPU a corner. One run at tt with 125 C, a crossing
-and not a corner of the agreement row, gave 18.9% at +2 mV, where the transistors missed the first try
-and the model did not; it is listed in `signoff/pending` (note on the model at that crossing).
+Figures from the run named in Results. The model reads q where it is valid, 1.5 ns after clk falls,
+and a read counts only if the latch decides before sae_g falls with clk, so the error probability at
+10 mV at ss, 0.67 when q was read with clk held high, is now 0.0073 and follows the offset. For latch
+inputs under about 4 to 12 mV at tt, ff and fs the output latch's first set or reset falls short (q
+moves by about 0.3 V and back) and q switches later, so the model carries a slower branch below that
+input; without it the gap at fs was 23% at 2 mV. The model bench takes 120 to 140 s of CPU a corner.
+The model does not yet hold the noise estimate that the read-error probability should add to the
+threshold sigma. One run at tt with 125 C, a crossing and not a corner of the agreement row, gave
+28.0% at +2 mV on commit e0cad11, where the transistors missed the first try and the model did not;
+it is listed in `signoff/pending` (note on the model at that crossing).
 
 ## Wake-up sequencer
 
@@ -402,7 +403,7 @@ The aim of 145 uA is not met, and stays listed in `signoff/pending` with three r
 
 copsa_core (precharge, preamplifier and latch) is drawn by `layout/copsa_core.py`, a klayout.db
 script that draws each device from its layers, since the kit's PCells can't be loaded here, and
-writes build/gds/copsa_core.gds (`make gds`). It measures 20.86 by 83.00 um (1731 um2). From the top:
+writes build/gds/copsa_core.gds (`make gds`). It measures 20.86 by 80.25 um (1674 um2). From the top:
 the precharge, the latch's reset and PMOS pairs in one n-well, the latch's four NMOS rows, tail and
 input rows,
 the preamplifier's loads, its input pair and equaliser in the thick-oxide region, and its tail with
@@ -419,18 +420,20 @@ side and their partners on the other, on met3 trunks.
 | preamplifier tail | four fingers on the axis, the switch's eight fingers below them, the cancelling device as one finger a side |
 | latch regeneration pairs | mirrored about the axis; the NMOS in four rows of one finger a side, with the order of the two cross-coupled gate buses swapped in the middle two rows, and the PMOS in one row of two fingers a side |
 
-The extraction puts 18.6 fF of wiring on outp and outn, 14.5 and 14.6 fF on op_n and on_n, 8.5 fF on
-xp and xn, and 19.7 and 19.6 fF on bl and blb, 178 fF in all. The cross-coupled gate buses of the
-latch must cross the other side's fingers, and in one order only they coupled enough more to one
-output to give -2.4 mV of offset at ff, 125 C, so the four rows swap them in the middle (note on the
-systematic offset from the latch's wiring). signoff/copsa_core.toml judges the drawn core: DRC in
-KLayout's deck and in Magic's full rules, LVS, extraction, and the row core_gain_tsae, the gain
-reached by t_sae on the extracted core alone from benches/core.sp. Its planted fault, a cross-coupled
-load gate strapped to its own drain in a patch of the layout script, must fail LVS.
+The extraction puts 18.6 fF of wiring on outp and outn, 14.5 and 14.6 fF on op_n and on_n, 19.7 and
+19.6 fF on bl and blb, 6.9 fF on nbias and 4.2 fF on tail_en, 188 fF in all. The cross-coupled gate
+buses of the latch must cross the other side's fingers, and in one order only they coupled enough
+more to one output to give -2.4 mV of offset at ff, 125 C, so the four rows swap them in the middle
+(note on the systematic offset from the latch's wiring). signoff/copsa_core.toml judges the drawn
+core: DRC in KLayout's deck and in Magic's full rules, LVS, extraction, and the row core_gain_tsae,
+the gain reached by sae's earliest edge on the extracted core alone from benches/core.sp. Its
+planted fault, a cross-coupled load gate strapped to its own drain in a patch of the layout script,
+must fail LVS.
 
-In the whole CI run of commit 4373174 the core's own configuration ended SIGNOFF PASS: DRC clean in
-both decks, LVS with 22 devices and 10 ports matching, 178 fF of extracted wiring, core_gain_tsae of
-3.11 V/V at ff (at least 3), and its layout fault caught.
+In the run named in Results the core's own configuration passed DRC in both decks, LVS and the
+extraction, and caught its layout fault. core_gain_tsae gave CORE_FF V/V at ff against at least 3,
+since sae moved to the earliest edge of its window (3.11 at 3.7 ns on commit 4373174), and it stands
+in `signoff/pending`.
 
 `layout/plot_core.py` generated doc/copsa_core_layout.png from the GDS (`make plot`).
 

@@ -41,7 +41,7 @@ signoff: stimulus gds wake
 
 test: pytest pending signoff
 
-# outside CI: 300 mismatch samples of the offset at every corner, about 60 minutes on 8 cores
+# outside CI: 300 mismatch samples of the offset at every corner
 offset300: stimulus gds wake
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 300 --out build/offset300/$$corner || exit 1; \

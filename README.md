@@ -7,7 +7,8 @@ positive feedback amplifies the bitline differential about eight times, a Strong
 on the sense-enable edge, and an SR latch holds the data until the next read. An NMOS mirror with
 a MOS decoupling capacitor biases the preamplifier from a 10 uA reference current, and a sequencer
 written in SystemVerilog blocks the clock in power-down and holds q low until the bias and bitlines
-have settled. The datasheet is doc/datasheet.md.
+have settled. The datasheet, doc/datasheet.md, is still the one generated from the run of commit
+938794a, before the margin revision that this README describes.
 
 The preamplifier's diode-connected PMOS loads sit in parallel with a cross-coupled PMOS pair of
 K = 0.75 times their W/L. The gain is then about gm_in/(gm_diode(1-K)), while the loop gain of
@@ -344,30 +345,12 @@ minimum nmos on pd_bias hold the nodes that would otherwise float, with eq and t
 | eq | output | equaliser on while high; falls t_release after evaluate rises |
 | tail_en | output | tail on while high; low from evaluate's fall until the tail ramp trips |
 
-Figures of the committed cell at the first sample of each corner, from read35 on the extracted core
-(`signoff sim signoff/copsa.toml read35 --corner C --samples 0`). The release is eq through vdd/2
-after clk through vdd/2, and the window runs from there to sae's earliest edge, 3.4 ns after clk.
-
-| Corner | Release (ns) | Window (ns) | Gain at t_sae (V/V) |
-|---|---|---|---|
-| tt | 1.09 | 2.31 | 3.86 |
-| ss | 1.43 | 1.97 | 4.18 |
-| ff | 0.96 | 2.44 | 3.02 |
-| sf | 1.38 | 2.02 | 3.39 |
-| fs | 0.94 | 2.46 | 2.90 |
-
-The gain at t_sae at ff and fs is set by the preamplifier's time constant there, not by the release:
-an ideal release at 0.5 ns gives 3.06 at ff and 2.92 at fs.
-
-The offset on 30 samples (`signoff sim signoff/copsa.toml offset --corner C --samples 30`) is 4.07 mV
-at ff and 3.76 mV at sf, against 4.21 mV and 3.76 mV with the kit delay chain on commit e0cad11. The
-cell's devices change the mismatch draw of every other device, so those pairs compare two draws.
-Decks that hold both the kit chain and copsa_release, one of them driving eq and the other a spare
-net, keep one draw (a correlation of 0.99 between the two). On them copsa_release raised the sigma
-from 3.65 to 3.81 mV at ff and from 3.04 to 3.46 mV at sf, since the loads' mismatch is amplified from
-an earlier release. The same decks with the release 0.4 ns later at sf, which leaves a gain at t_sae
-of about 3.2 there, gave 3.36 mV against 3.52 mV on their 29 common samples. These decks were built
-from the sample decks of those runs and are not kept.
+The release and the window at each corner are in the table of Results. The least window over every
+sample of the run is 1.86 ns, at ss, against the stated 1.6 ns (row release_window). The gain at
+t_sae at ff and fs is set by the preamplifier's time constant there, not by the release: an ideal
+release at 0.5 ns gave 3.06 at ff and 2.92 at fs on read35 without the tail switch. The earlier
+release raises the offset at ff and sf against the kit chain on the same draw (note on the offset
+margin).
 
 ## Gated tail
 
@@ -463,7 +446,7 @@ numpy, pytest and klayout, and make:
     make gds         # build/gds/copsa_core.gds from layout/copsa_core.py
     make wake        # build/wake/copsa_wake.spice, synthesised from rtl/copsa_wake.sv
     make plot        # doc/copsa_core_layout.png from the GDS
-    make offset300   # outside CI: 300 offset samples at every corner, about 70 minutes on 8 cores
+    make offset300   # outside CI: 300 offset samples at every corner
     make latch300    # outside CI: 300 samples of the latch alone at ff, about 11 minutes on one core
     make crossings   # outside CI: the crossings table in build/crossings/table.md
     make datasheet RUN="..."   # doc/datasheet.md and its plots from the whole run in build/signoff/copsa
@@ -495,39 +478,36 @@ whole signoff run (spec/values.csv and the benches' printed figures); the commit
 ## Run time
 
 CPU time of one `signoff sim CONFIG BENCH --corner C --samples 0 -j 1` of each bench, measured with
-`/usr/bin/time` (user and system) on the work tree of commit 6fe234d, and for gain and hysteresis on
-the work tree of commit 9a38005 before its fixture took the core's wire loads, one ngspice thread a
-run as signoff sets it. It includes signoff's own start-up, a
-second or two, the extraction of the core and of the kit cells, and the wake-up bench's waveform
-post-processing. The last column is the number of such runs in a whole signoff run. Simulating the
-core and the kit cells extracted made the macro's benches two to four times slower than on commit
-3827cce, with the kit cells' schematics.
+`/usr/bin/time` (user and system), one ngspice thread a run as signoff sets it. It includes
+signoff's own start-up, a second or two, the extraction of the core and of the kit cells, and the
+wake-up bench's waveform post-processing. The last column is the number of such runs in a whole
+signoff run. The offset, read35, gain, nbias and column_small figures were measured on the work tree
+of the margin revision while another run used the machine, the others on earlier commits (named).
 
 | Bench | Corner measured | CPU a run (s) | Runs in a whole run |
 |---|---|---|---|
-| read_pattern | tt | 191.1 | 5 |
-| wakeup (two releases) | tt | 157.2 | 5 |
-| delay (both temperatures, two runs) | ss | 61.1 | 2 |
-| powerdown | ff | 76.1 | 1 |
-| active | tt | 94.8 | 1 |
-| offset (11 clocked reads and the glitch read) | tt | 23.7 | 150 |
-| read35 | tt | 14.3 | 150 |
-| column_small (two samples, start-up included, halved) | tt, ss | 9.8, 9.4 | 150 |
-| gain | tt | 6.4 | 150 |
-| hysteresis | tt | 11.8 | 150, and 150 more for the planted fault |
-| nbias (three runs of five clk cycles) | tt | 30.9 | 5 |
-| core (signoff/copsa_core.toml) | tt | 8.9 | 3 |
+| read_pattern | tt, commit 6fe234d | 191.1 | 5 |
+| wakeup (two releases) | tt, commit 6fe234d | 157.2 | 5 |
+| delay (both temperatures, two runs) | ss, commit 6fe234d | 61.1 | 2 |
+| powerdown | ff, commit 6fe234d | 76.1 | 1 |
+| active | tt, commit 6fe234d | 94.8 | 1 |
+| offset (11 clocked reads and the glitch read) | tt | 26.1 | 150 |
+| read35 | tt | 14.9 | 150 |
+| column_small (two samples, halved) | tt | 8.3 | 150 |
+| gain (with the headroom through the decision) | tt | 12.1 | 150 |
+| hysteresis | tt, commit 9a38005 | 11.8 | 150, and 150 more for the planted fault |
+| nbias (five clk cycles) | tt | 19.8 | 5 |
+| core (signoff/copsa_core.toml) | tt, commit 6fe234d | 8.9 | 3 |
 | budget | each corner | 20 to 25 | 5 |
-| model (with the budget inside it) | each corner | 108 to 115 | 5, and 2 more at ss for its project row |
+| model (with the budget inside it) | each corner | 120 to 139 | 5, and 2 more at ss for its project row |
 | sequencer_sim | none | a few | 1 |
 | sequencer_flow | none | about 60 s of wall time on 2 threads | 1 |
 
-The nbias bench was measured on the work tree of commit a0b7e0c. The macro's benches were measured before the wake-up grew by the count of four cycles; read_pattern,
+The macro's benches were measured before the wake-up grew by the count of four cycles; read_pattern,
 wakeup and delay now simulate 40 ns more (466 ns, 320 ns and 126 ns) and were not measured again. The
-budget and model figures are the CPU times that the model bench prints (cpu_s) and those of the
-budget's runs while it was written, and the flow's is its wall time then.
+model figures are the CPU times that the model bench printed (cpu_s) in the run named in Results, and
+the budget's those of its runs while it was written.
 
-The whole `.ci/run` of commit 938794a in a clean clone, with an empty HOME, took 1535 s on 8 cores
-(it prints its own time), of which signoff reported 955 s for the macro's rows and 564 s for its three
-faults, against 872 s for commit 4373174 before the budget, the model and the sequencer. The pytest
-tests take about 5 s.
+The whole `.ci/run` of the run named in Results took CITIME s on 8 cores (it prints its own time), of
+which signoff reported SPECTIME s for the macro's rows and FAULTTIME s for its three faults, against
+1535 s for commit 938794a before the margin revision. The pytest tests take about 6 s.

@@ -96,7 +96,7 @@ differential ramps over the wordline window, so by t_sae an offset has more gain
 
 A read's threshold on the ramped differential is therefore T = Vos g_s / g_r, with mean
 T_mean = offset_mean g_s / g_r and sigma T_sigma = offset_sigma g_s / g_r. A read that must move q
-has to decide before q is read, t_q(v) <= read_ns, which takes a latch input of at least v_least
+has to decide before sae_g falls with clk and then set the output latch, t_q(v) <= read_ns, which takes a latch input of at least v_least
 (found by bisection on ln|v|), a margin m = v_least / g_r on the bitlines. With q holding the other
 value, the probability that a read of +dv or -dv is wrong is
 
@@ -109,8 +109,9 @@ The erfc function is the Chebyshev fit of "Numerical Recipes in C", section 6.2,
 1.2e-7, written out because Icarus has none. The functions ``error_probability(dv_mv, polarity)``,
 ``sense_delay_ns(dv_mv)``, ``gain_at_sae()`` and ``step_gain_at_sae()`` and the task
 ``report_error_probability(dv_mv)`` can be called from a testbench. The timing they assume is the
-sense fixture's: the ramp from 0.2 to 3.5 ns after clk rises, eq_release_ns and sae_ns after it, and
-q read read_ns after sae_g.
+sense fixture's: the ramp from ramp_start_ns to ramp_end_ns after clk rises (0.2 and 3.2 ns, the
+latter 0.2 ns before sae's earliest edge), eq_release_ns and sae_ns after it, and the read's deadline
+read_ns after sae_g.
 
 Parameters
 ----------
@@ -156,7 +157,8 @@ Parameters
      - 1.68, 3.815
    * - read_ns
      - ns
-     - 5.95 ns, where the offset bench reads q, less the sae_g edge
+     - the time from sae's earliest edge to clk's fall (1.6 ns) plus the shorter of the output
+       latch's set and reset delays
      - 1.135
 
 The model bench
@@ -194,8 +196,11 @@ about 2 minutes of CPU on one core, of which the budget takes 20 s.
 Agreement
 ---------
 
-One run of the bench at each corner, with no mismatch, gave the figures below. Delays are from
-sae_g, and the worst point is the comparison differential with the largest gap.
+One run of the bench at each corner, with no mismatch, in the whole run of commit 938794a, gave the
+figures below, with sae 3.7 ns after clk, the kit delay chain releasing eq and q read with clk held
+high. Delays are from sae_g, and the worst point is the comparison differential with the largest gap.
+The README gives the same figures from the run of the margin revision, with sae at the earliest edge
+of its window, copsa_release and q read where it is valid.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +300,7 @@ sae_g, and the worst point is the comparison differential with the largest gap.
      - 0.155, 0.256
      - 8.2, 9.2
 
-.. list-table:: Read-error probability, worse polarity, q read 5.95 ns after clk rises
+.. list-table:: Read-error probability, worse polarity, q read 5.95 ns after clk rises (commit 938794a)
    :header-rows: 1
 
    * - Corner
@@ -352,6 +357,8 @@ depends on it.
 The native equaliser lets the outputs part by about 3% of their final difference before eq reaches
 vdd/2. The model holds v at 0 until then, and its fitted tau absorbs the difference.
 
-At ss, -40 C a read of a 0 after a 1 takes 1.15 ns from sae_g at -10 mV, later than q is read at
-100 MHz, so the model's error probability at 10 mV is large there. It counts a read with q holding
-the other value; a read of the value q already holds cannot fail this way.
+A read counts as wrong when q holds the other value and the latch has not decided by the deadline;
+a read of the value q already holds cannot fail this way. On commit 938794a, where q was read with
+clk held high 1.135 ns after sae_g, a read of a 0 after a 1 at ss, -40 C took 1.15 ns at -10 mV, so
+the error probability at 10 mV was 0.67 there. With sae at the earliest edge of its window and the
+deadline at sae_g's fall it is 0.0073.

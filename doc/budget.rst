@@ -147,10 +147,11 @@ inp higher, so the offset falls and every k is negative. The latch's share of th
 sigma_latch over the gain at t_sae.
 
 The gain at t_sae is simulated as ``benches/core.sp`` does it on the extracted core, on the schematic
-blocks with the sense fixture's kit gates and equaliser release chain: bitline differentials of plus
-and minus 10 mV ramped over the wordline window, and the output difference at 4.7 ns, so that an
-output offset cancels. The extracted core reaches about 10% less (its row ``core_gain_tsae`` gave 3.11
-at ff against 3.44 here), so the latch's share on the drawn core is about 10% larger than printed.
+blocks with the sense fixture's kit gates and copsa_release: bitline differentials of plus and minus
+10 mV ramped until 0.2 ns before sae's earliest edge, and the output difference at that edge, 4.45 ns
+into the run, so that an output offset cancels. The extracted core reaches about 10% less (its row
+``core_gain_tsae`` gave 2.92 at ff against 3.23 here in the run of the margin revision), so the
+latch's share on the drawn core is about 10% larger than printed.
 
 Results
 -------
@@ -318,7 +319,10 @@ Against the simulated offset
 
 The offset row simulates clocked reads of the extracted core. Its sigma exceeds the budget at every
 corner, by 5 to 21% in the 300-sample figures (commit 9a38005) and by 9 to 25% in the 30-sample ones
-of the whole run of commit 4373174.
+of the whole run of commit 4373174. In the whole run of the margin revision (README) the 30-sample
+sigma exceeds it by 19 to 34% of the budget, 16 to 25% of the sigma, with the static-over-ramped gain
+ratio at 1.38 to 1.59, since copsa_release releases the equaliser earlier than the kit chain did. The
+table below is from the earlier runs.
 
 .. list-table::
    :header-rows: 1

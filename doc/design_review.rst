@@ -236,7 +236,8 @@ covered yet.
        held high, so its +4.8 mV mean came from the reading instant.
      - Major
      - q is stated valid from 1.5 ns after clk falls, and the offset, read35, delay and model benches
-       read it there with clk and sae falling. The offset's mean at ss is +1.3 mV over 30 samples.
+       read it there with clk and sae falling. The threshold with no mismatch at ss is +0.10 mV (the
+       model bench's bisection), against +4.8 mV.
      - ``offset_sigma``, ``read_35mv``, ``sense_delay``, ``model_delay_agreement``
    * - M4
      - tt, 100 MHz: 159.4 uA against 160, with the tail on through the whole precharge.

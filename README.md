@@ -61,7 +61,7 @@ falls. A read that the latch has not decided when sae falls leaves q at its last
 
 ## Results
 
-Figures from the whole `.ci/run` of commit RUNCOMMIT in a clean clone with an empty HOME (26 December
+Figures from the whole `.ci/run` of commit b3794a9 in a clean clone with an empty HOME (26 December
 2026, signoff 1.6c), at the corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff
 (1.98 V, 125 C), sf (1.62 V, -40 C) and fs (1.98 V, 125 C), with 30 fixed-seed mismatch samples
 where a row asks for them. Worst is the worst corner or sample against the limit. The transient
@@ -107,20 +107,20 @@ The project's own rows:
 | wakeup_ready_after_falling_edge | 1 | 1 | every corner |
 | active_reads | 0 | 0 | tt |
 | active_current_aim | 145 uA | 149.3 uA, missed | tt |
-| column_small_reads, wrong reads of 2 a sample | 0 | CSREADS | every sample |
-| column_small_signal, bitline differential at sae | 30 to 60 mV | CSSIGNAL | CSWHERE |
+| column_small_reads, wrong reads of 2 a sample | 0 | 0 | every sample |
+| column_small_signal, bitline differential at sae | 30 to 60 mV | 32.4 to 50.6 mV | ss, sf |
 | nbias_gated_tail, nbias in steady state against static | 1% | 0.24% | fs |
 | release_steady, release delay in steady state against static | 1% | 0.49% | ss |
 | release_window, release to sae's earliest edge | 1.6 ns | 1.86 ns | ss |
 | gain_tsae_every_corner, extracted core | 3 V/V | 2.69 V/V, missed (56 of 150 samples) | fs |
 | q_no_glitch_hot_low_supply | 160 mV | 0.82 mV | fs, 1.62 V, 125 C |
 | model_sense_delay_35mv, sae_g to q, model | 1.5 ns | 0.885 ns (0.770 at 125 C) | ss, -40 C |
-| core_gain_tsae, the drawn core alone | 3 V/V | CORE_FF, missed | ff |
+| core_gain_tsae, the drawn core alone | 3 V/V | 2.92, missed | ff |
 
 signoff ended SIGNOFF OPEN for the macro and for the drawn core: every row of the specification is
 met, and the four project rows marked missed stand in `signoff/pending` with their reasons. DRC in
-both decks, LVS and the extraction of the drawn core pass. The run took CITIME s on 8 cores, of which
-signoff reported SPECTIME s for the macro's rows and FAULTTIME s for its faults. Each planted fault
+both decks, LVS and the extraction of the drawn core pass. The run took 1870 s on 8 cores, of which
+signoff reported 1276 s for the macro's rows and 579 s for its faults. Each planted fault
 was caught: the cross-coupled pair wider than the diode loads failed preamp_hysteresis with 3.7 to
 23.5 mV over the 150 samples, the sequencer that ends its count one edge early failed
 sequencer_bench with 12 failed checks, the output latch's statb pull-up drawn ten times too long
@@ -199,6 +199,17 @@ cell 1, which holds a 0, is read in the third. The two read wordlines come from 
 | ff | 0.09 |
 | sf | 0.153 |
 | fs | 0.12 |
+
+Over the 30 samples of each corner in the run named in Results every read was right, and the lesser
+differential of the two reads at sense enable ranged as follows:
+
+| Corner | dv_mv (mV) |
+|---|---|
+| tt | 35.2 to 48.3 |
+| ss | 32.4 to 49.8 |
+| ff | 36.7 to 49.0 |
+| sf | 33.2 to 50.6 |
+| fs | 33.8 to 46.2 |
 
 The cell swings a floating bitline by about 160 mV in 0.2 ns at full drive, so the pulse is short,
 and the column's own and2_1 drivers set its width with their mismatch: with them the signal ranged
@@ -414,7 +425,7 @@ planted fault, a cross-coupled load gate strapped to its own drain in a patch of
 must fail LVS.
 
 In the run named in Results the core's own configuration passed DRC in both decks, LVS and the
-extraction, and caught its layout fault. core_gain_tsae gave CORE_FF V/V at ff against at least 3,
+extraction, and caught its layout fault. core_gain_tsae gave 2.92 V/V at ff against at least 3,
 since sae moved to the earliest edge of its window (3.11 at 3.7 ns on commit 4373174), and it stands
 in `signoff/pending`.
 
@@ -508,6 +519,11 @@ wakeup and delay now simulate 40 ns more (466 ns, 320 ns and 126 ns) and were no
 model figures are the CPU times that the model bench printed (cpu_s) in the run named in Results, and
 the budget's those of its runs while it was written.
 
-The whole `.ci/run` of the run named in Results took CITIME s on 8 cores (it prints its own time), of
-which signoff reported SPECTIME s for the macro's rows and FAULTTIME s for its three faults, against
-1535 s for commit 938794a before the margin revision. The pytest tests take about 6 s.
+The whole `.ci/run` of the run named in Results took 1870 s on 8 cores (it prints its own time), of
+which signoff reported 1276 s for the macro's rows and 579 s for its three faults, against
+1535 s for commit 938794a before the margin revision. That is 70 s over the 30 minutes that CI aims
+at, with about 2 minutes of CPU of the bench timings above run beside it. The small-signal column
+bench adds about 150 s on 8 cores. With a largest time step of 50 ps instead of 20 ps, the gain
+bench's transients through the decision took 2.7 s less a run and gave the same margins within
+0.1 mV at sf and ss on three samples each, a change that is not made yet. The pytest tests take about
+6 s.

@@ -306,5 +306,6 @@ covered yet.
    * - Q5
      - CI at 1795 s against 30 minutes; the small-signal column bench alone could add 900 s of CPU.
      - Minor
-     - The column bench reads two values a sample in one transient of about 9.5 s of CPU.
-     - the CI time in the README
+     - The column bench reads two values a sample in one transient of about 8.3 s of CPU. The whole
+       run of commit b3794a9 still took 1870 s, 70 s over the aim.
+     - the CI time in the README (pending)

@@ -15,13 +15,13 @@ K = 0.75 times their W/L. The gain is then about gm_in/(gm_diode(1-K)), while th
 the cross-coupled pair stays at K squared, so it never latches. The input pair is thick-oxide
 (nfet_g5v0d10v5, 40 um by 1 um), whose larger threshold leaves headroom under the low-threshold
 loads at sf and -40 C. The preamplifier's outputs are held together while clk is low and released
-0.9 to 1.4 ns after clk rises by copsa_release, a ramp on a current mirrored from nbias, so the loads'
-mismatch has less time to build up while the bitline signal ramps. The preamplifier's tail is
-switched off by tail_en, from copsa_release, from clk's fall until about 2 ns later, since nothing is
-amplified while the outputs are held together. The switch is placed in the tail's source, and an NMOS
-with its gate on nbias and its source and drain on tail_en takes and returns the charge that the
-tail's gate gives up and takes back at each edge. The latch's pairs are at L = 0.35 um, short enough to
-decide a few millivolts within 1.2 ns at fs, 1.62 V, 125 C.
+1.0 to 1.5 ns after clk rises by copsa_release, from a ramp on a current mirrored from nbias, which
+leaves at least 1.6 ns of amplification before sae's earliest edge at every corner. The
+preamplifier's tail is switched off by tail_en, also from copsa_release, from clk's fall until about
+2 ns later, since nothing is amplified while the outputs are held together. The switch is placed in
+the tail's source, and an NMOS with its gate on nbias and its source and drain on tail_en takes and
+returns the charge that the tail's gate gives up and takes back at each edge. The latch's pairs are
+at L = 0.35 um, short enough to decide a few millivolts within 1.2 ns at fs, 1.62 V, 125 C.
 
 ```
  vdd                                                   vdd

@@ -163,7 +163,12 @@ A row gated on 30 samples is one draw, and its sigma scatters by about 13%. The 
 sigma of 4.0 mV or less at 300 samples at every corner, the budget that keeps a 30-sample draw under
 5 mV with 95% confidence. `make offset300` runs 300 samples at every corner outside CI.
 
-OFFSET300
+At ff, where the 30 samples of CI give the largest sigma, `signoff sim signoff/copsa.toml offset
+--corner ff --samples 300 -j 8` on the work tree of commit b3794a9 (617 s on 8 cores, 4755 s of CPU)
+gave a sigma of 4.36 mV with a mean of -0.01 mV. Its ten groups of 30 ranged from 3.18 to 5.45 mV,
+two of them over the specification's 5 mV, and the first 30, as CI draws them, gave 4.63 mV. The
+other corners were not run at 300 samples on this design; their 30-sample sigmas are 3.85 to 4.47
+mV.
 
 On earlier designs the aim was met at every corner but ff: 3.44 to 4.15 mV on the extracted core of
 commit 9a38005, whose kit delay chain released the equaliser 0.2 to 0.8 ns later, and 4.52 mV at ff on

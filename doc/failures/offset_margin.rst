@@ -193,3 +193,7 @@ decks with the release 0.4 ns later at sf gave 3.36 mV against 3.52 mV on their 
 at ff and sf, not kept). The earlier release buys the gain at t_sae that the latch's share needs at
 sf (3.28 against 2.34 with the kit chain at the earliest sae), so the offset's margin has to come
 from the loads: their current sources and the kick's cancellation are the next attempts.
+300 samples at ff on the work tree of commit b3794a9 (`signoff sim signoff/copsa.toml offset --corner
+ff --samples 300 -j 8`) gave 4.36 mV with a mean of -0.01 mV, against 4.52 mV on the shortened kit
+chain: the ten groups of 30 ranged from 3.18 to 5.45 mV, two of them over 5 mV, so the aim of 4.0 mV
+stays unmet at ff. The other corners were not run at 300 samples on this design.

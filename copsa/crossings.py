@@ -72,7 +72,8 @@ def figures(output, bench):
 
 def wrong_conditions(folder, crossing):
     process, vdd, temp, passives = crossing
-    decks = list(folder.glob("spec/*/*/run.sp"))
+    # a deck bench leaves its deck, a command bench the header that its own decks include
+    decks = list(folder.glob("spec/*/*/run.sp")) or list(folder.glob("spec/*/*/header.spice"))
     if len(decks) != 1:
         return f"{len(decks)} decks in {folder}, expected one"
     text = decks[0].read_text()

@@ -47,3 +47,24 @@ def test_negative_figure_under_a_lone_max_misses():
     assert crossings.misses((-0.1, -0.1), (None, 2.0, "powerdown_current", "uA"))
     assert not crossings.misses((0.58, 0.58), (None, 2.0, "powerdown_current", "uA"))
     assert not crossings.misses((-3.0, -3.0), None)
+
+
+def conditions_folder(tmp_path, name, text):
+    folder = tmp_path / "model"
+    deck = folder / "spec" / "model" / "ss_temp_125.0_vdd_1.62_vddc_1.62" / name
+    deck.parent.mkdir(parents=True)
+    deck.write_text(text)
+    return folder
+
+
+HEADER = (".include /kit/combined/corners/ss.spice\n.temp 125.0\n.param vdd=1.62\n.param vddc=1.62\n")
+
+
+def test_command_bench_conditions_from_its_header(tmp_path):
+    crossing = ("ss", 1.62, 125, None)
+    assert crossings.wrong_conditions(conditions_folder(tmp_path, "header.spice", HEADER), crossing) is None
+    cold = conditions_folder(tmp_path / "cold", "header.spice", HEADER.replace(".temp 125.0", ".temp -40.0"))
+    assert "is not at ss, 1.62 V, 125 C" in crossings.wrong_conditions(cold, crossing)
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert "0 decks" in crossings.wrong_conditions(empty, crossing)

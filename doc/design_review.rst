@@ -259,8 +259,9 @@ covered yet.
      - The crossings table was from commit 9a38005, and the model bench was not a crossing bench.
      - Major
      - The crossings script runs the model and nbias benches too, and prints the window and the
-       headroom at the decision.
-     - ``make crossings`` (pending until it is run on the present design)
+       headroom at the decision. Its run on the present design found the model 15.0% off at ff,
+       1.62 V, 125 C and the gain at t_sae under 3 at every hot crossing, both listed.
+     - ``make crossings``, recorded in the README
    * - D2
      - PDK_ROOT unset or ngspice missing: two budget tests skipped.
      - Major

@@ -180,10 +180,29 @@ current sources, which lower the loads' share, and the cancellation of the latch
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
 supply and temperature ranges that the locked corners leave out, and the extracted core with its
-passives skewed against the transistors (benches/passives.toml, which CI does not run). It now runs
-the model and nbias benches too. It was last run on commit 9a38005, before the stated timing,
-copsa_release and the gated tail, where every figure met its row. It has not been run on the present
-design, which `signoff/pending` lists.
+passives skewed against the transistors (benches/passives.toml, which CI does not run), with no
+mismatch. The table is from the run on commit d985113 with a clean work tree (the design of commit
+b3794a9; 3986 s of CPU, 1041 s on 8 cores). That run's own table marked the model bench failed at
+every crossing, because the script looked for a deck and a command bench leaves only the header that
+its decks include; the script was mended to read that header, and the table below was written again
+from the same runs' logs.
+
+| Crossing | gain_vv | vds_margin_v | vds_margin_decision_v | eq_kohm | tail_ua | cin_diff_ff | read35 errors | preamp_mv | gain_tsae_vv | window_ns | nbias_steady_pct | release_error_pct | offset_mv | q_glitch_mv | sense_delay_ns | wakeup_ns | errors_after_ready | nbias_at_ready_pct | bitline_error_mv | ready_after_falling | ipd_ua | delay_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_1.62v_125c | 7.713 | 0.2845 | 0.1787 | 2.351 | 71.05 | 249.6 | 0 | 97.66 | **2.796 MISS** | 2.148 | 0.1143 | 0.4464 | -0.04394 | 0.5581 | 1.027 | 84.72 | 0 | 0.208 | 0.01953 | 1 | 0.0476 | 1.842 |
+| ff_1.98v_-40c | 10.38 | 0.421 | 0.2553 | 0.9073 | 71.52 | 286.7 | 0 | 166.3 | 4.678 | 2.384 | 0.1303 | 0.2898 | -0.07324 | 0.5055 | 0.4507 | 84.32 | 0 | 0.3824 | 0.1092 | 1 | not run | 2.29 |
+| ff_1.62v_125c | 7.924 | 0.3991 | 0.2415 | 2.123 | 67.83 | 249.8 | 0 | 97.48 | **2.806 MISS** | 2.373 | 0.06629 | 0.2666 | -0.1318 | 0.8779 | 0.7171 | 84.53 | 0 | 0.3259 | 0.0783 | 1 | 0.8007 | **15 MISS** |
+| fs_1.62v_125c | 7.606 | 0.5256 | 0.3782 | 3.062 | 70.69 | 237.7 | 0 | 92.1 | **2.658 MISS** | 2.327 | 0.0872 | 0.377 | -0.07324 | 0.8238 | 0.8668 | 84.65 | 0 | 0.2425 | 0.07348 | 1 | 0.5359 | 2.016 |
+| sf_1.98v_125c | 7.516 | 0.23 | 0.06366 | 1.862 | 70.77 | 271.8 | 0 | 102.4 | **2.92 MISS** | 2.352 | 0.08323 | 0.03645 | -0.1904 | 0.6514 | 0.6022 | 84.42 | 0 | 0.4037 | 0.05674 | 1 | 0.1187 | 5.048 |
+| fs_1.62v_-40c | 10.63 | 0.4762 | 0.3775 | 1.226 | 72.56 | 280.1 | 0 | 155.8 | 4.416 | 2.208 | 0.05888 | 0.3651 | 0.2783 | 0.4671 | 0.8139 | 84.57 | 0 | 0.2109 | 0.1033 | 1 | not run | 3.748 |
+| ss_1.62v_-40c_rc_low | 8.811 | 0.2299 | 0.1702 | 0.9588 | 72.46 | 316.9 | 0 | 145 | 4.071 | 1.97 | 0.1173 | 0.4948 | 0.1025 | 0.3578 | 1.163 | 84.65 | 0 | 0.1733 | 0.003977 | 1 | not run | 5.762 |
+| ff_1.98v_125c_rc_high | 8.127 | 0.4719 | 0.253 | 2.212 | 69.85 | 249.5 | 0 | 101.6 | **2.924 MISS** | 2.436 | 0.1677 | 0.08003 | -0.1904 | 1.177 | 0.5384 | 84.4 | 0 | 0.4248 | 0.06864 | 1 | 1.433 | 8.382 |
+
+The gain at t_sae misses 3 at every hot crossing, as at ff and fs, and stands in `signoff/pending`
+with its row. The model's sense delay is 15.0% off the extracted core at ff, 1.62 V, 125 C, just past
+the agreement row's 15%, which is held at the five corners. It is listed in `signoff/pending`, as the
+model's 28.0% at tt, 125 C is. Every other figure meets its row, and the 35 mV reads are right at
+every crossing with a sense delay of 1.16 ns or less.
 
 Rows and parts not met or not built yet stand in `signoff/pending`, which CI prints.
 

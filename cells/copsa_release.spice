@@ -25,7 +25,7 @@ xtailinp evaluate_n evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 xtailinn evaluate_n evaluate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtailreset ramp_tail evaluate_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
 xtailswitch ramp_tail evaluate_n sink_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
-xtailsource sink_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 5.6 uA: tail_en back 1.7 to 2.3 ns after clk falls, into 40 fF
+xtailsource sink_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 5.6 uA: tail_en back 1.7 to 2.3 ns after clk falls, sized into an estimated 40 fF before the tail switch was drawn
 xtailcap vss ramp_tail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
 xtaildetp tail_on ramp_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the release's
 xtaildetn tail_on ramp_tail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
@@ -34,7 +34,7 @@ xtailbufp tail_wait tail_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 xtailbufn tail_wait tail_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * tail_en = nand(evaluate_n, tail_wait)
-xtailp1 tail_en evaluate_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the tail switch's gate and wire, about 40 fF
+xtailp1 tail_en evaluate_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the gates of the tail switch and of the cancelling device, and their wire
 xtailp2 tail_en tail_wait vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtailn1 tail_en tail_wait tail_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtailn2 tail_stack evaluate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above

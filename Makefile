@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/copsa.toml
 CORNERS = tt ss ff sf fs
 
-.PHONY: all stimulus gds wake plot read pytest pending signoff test offset300 latch300 crossings datasheet clean
+.PHONY: all stimulus gds wake plot read pytest pending signoff test offset300 latch300 clocked crossings datasheet clean
 
 all: stimulus gds wake
 
@@ -51,6 +51,13 @@ offset300: stimulus gds wake
 # 11 minutes on one core
 latch300: gds
 	$(SIGNOFF) sim benches/latch300.toml latch_offset --corner ff --samples 300 --out build/latch300
+
+# outside CI: each device type's clocked offset sensitivity at every corner's nominal draw, beside the
+# matched-pair expression
+clocked: stimulus gds wake
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim benches/clocked.toml clocked --corner $$corner --samples 0 --out build/clocked/$$corner || exit 1; \
+	done
 
 # outside CI: each block's shortest bench at the crossings that the locked corners leave out
 crossings: stimulus gds wake

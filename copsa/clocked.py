@@ -1,0 +1,143 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from copsa.budget import (FIXTURES, LATCH, PREAMP, BudgetError, ContinuousModels, evaluate, expand,
+                          pair_sigma, probe, read, run_ngspice, subcircuits)
+
+# one device of each matched pair takes the threshold step: role, fixture instance, cell, device
+STEPPED = (
+    ("input", "xamp", PREAMP, "xin1"),
+    ("load", "xamp", PREAMP, "xdn"),
+    ("cross", "xamp", PREAMP, "xxn"),
+    ("latch_in", "xlat", LATCH, "xinp"),
+    ("regen_n", "xlat", LATCH, "xnp"),
+    ("regen_p", "xlat", LATCH, "xpp"),
+)
+
+STEP = 0.01
+
+# clocked reads as in the offset bench: q read once it is valid, 1.5 ns after clk falls
+READ_TIME = 7.6e-9
+Q_AT = 7.55e-9
+
+# the nominal threshold within +-30 mV, each stepped one within +-25 mV of it, to about 0.02 mV
+SPAN = 0.03
+STEPS = 12
+STEP_SPAN = 0.025
+STEP_STEPS = 11
+
+
+def bisection(label, centre, span, steps, after_reset=()):
+    return [
+        f"let lo = {centre} - {span:g}",
+        f"let hi = {centre} + {span:g}",
+        "let step = 0",
+        f"while step < {steps}",
+        "  let mid = (lo + hi)/2",
+        "  alterparam vd = $&mid",
+        "  reset",
+        *[f"  {line}" for line in after_reset],
+        f"  tran 50p {READ_TIME:g}",
+        "  let qv = -1",
+        f"  meas tran qv find v(q) at={Q_AT:g}",
+        "  if qv gt half",
+        "    let hi = mid",
+        "  else",
+        "    let lo = mid",
+        "  end",
+        "  let step = step + 1",
+        "end",
+        f"let offset_{label} = (lo + hi)/2",
+        f'echo "offset_{label} = $&offset_{label}"',
+        f"let edge_{label} = abs(offset_{label} - ({centre})) gt {0.98 * span:g}",
+        f'echo "edge_{label} = $&edge_{label}"',
+    ]
+
+
+def clocked_deck(header, netlist, cells):
+    control = [
+        ".control",
+        *[f"let {name} = 0" for name in ["half", "lo", "hi", "mid", "step", "qv"]
+          + [f"{kind}_{label}" for kind in ("offset", "edge")
+             for label in ["none"] + [role for role, *_ in STEPPED]]
+          + [f"{kind}_{role}" for kind in ("delvto", "shifted") for role, *_ in STEPPED]],
+        "op",
+        "let half = v(vdd)/2",
+    ]
+    for role, instance, cell, name in STEPPED:
+        control += [
+            f"let delvto_{role} = {probe(instance, cells[cell][name])}[delvto]",
+            f"let shifted_{role} = delvto_{role} + {STEP:g}",
+        ]
+    control += ["save vdd q", *bisection("none", "0", SPAN, STEPS)]
+    for role, instance, cell, name in STEPPED:
+        alter = f"alter {probe(instance, cells[cell][name])}[delvto] = $&shifted_{role}"
+        control += bisection(role, "offset_none", STEP_SPAN, STEP_STEPS, [alter])
+    control += [".endc", ".end"]
+    return "\n".join([
+        "Copsa clocked offset sensitivities: a threshold step on one device, bisected on the sense path",
+        f".include {header}",
+        f".include {netlist}",
+        expand(FIXTURES / "sense_blocks.spice"),
+        *control,
+        "",
+    ])
+
+
+def combine(constants, offsets):
+    for label in ["none"] + [role for role, *_ in STEPPED]:
+        if offsets[f"edge_{label}"] != 0:
+            raise BudgetError(f"the bisection of {label} ended at the edge of its span")
+    figures = {"offset_nominal_mv": 1e3 * offsets["offset_none"]}
+    total = 0.0
+    for role, *_ in STEPPED:
+        sensitivity = abs(offsets[f"offset_{role}"] - offsets["offset_none"]) / STEP
+        term = sensitivity * constants[role]
+        figures[f"k_{role}"] = sensitivity
+        figures[f"clocked_{role}_mv"] = 1e3 * term
+        total = math.hypot(total, term)
+    figures["clocked_sigma_mv"] = 1e3 * total
+    return figures
+
+
+def clocked(env=None, workdir=None):
+    """Each device type's clocked sensitivity times its pair sigma, at the corner that env names."""
+    env = os.environ if env is None else env
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS"):
+        if not env.get(key):
+            raise BudgetError(f"{key} is not set")
+    workdir = Path(workdir or env.get("SIGNOFF_DIR") or "")
+    if not str(workdir) or not workdir.is_dir():
+        raise BudgetError(f"no work folder {workdir}")
+    header_path, netlist_path = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
+    cells = subcircuits(read(netlist_path), (PREAMP, LATCH))
+    models = ContinuousModels(read(header_path))
+    constants = {}
+    for role, _, cell, name in STEPPED:
+        if cell not in cells or name not in cells[cell]:
+            raise BudgetError(f"{cell}: no device {name}")
+        device = cells[cell][name]
+        constants[role] = pair_sigma(models.threshold_constant(device), device)
+    wanted = [f"{kind}_{label}" for kind in ("offset", "edge")
+              for label in ["none"] + [role for role, *_ in STEPPED]]
+    offsets = run_ngspice(workdir, "clocked", clocked_deck(header_path.resolve(), netlist_path.resolve(),
+                                                           cells), wanted)
+    return combine(constants, offsets)
+
+
+def main():
+    try:
+        figures = evaluate()
+        figures.update(clocked())
+    except BudgetError as error:
+        print(f"clocked: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

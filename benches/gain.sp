@@ -22,12 +22,29 @@ let t_decide = -1
 let least = 1
 let vdsat1 = 0
 let vdsat2 = 0
+let base_clk = 0
+let held = 0
+let clk_high = 0
+let base_bl = 0
+let base_blb = 0
+let end_point = 0
+let ramp_bl = 0
+let ramp_blb = 0
 op
 let vddv = v(vdd)
 
+* sources are changed with alter, since a reset loads the kit's models again; clk0 is held in the odd
+* entries of clk's pwl that are zero
+let base_clk = @vclk[pwl]
+let held = vector(length(base_clk))
+let held = (base_clk eq 0)*(held - 2*floor(held/2))
+let base_bl = @vbl[pwl]
+let base_blb = @vblb[pwl]
+let end_point = vector(length(base_bl)) eq (length(base_bl) - 1)
+
 * evaluation phase held: clk high, equaliser and precharge off
-alterparam clk0 = $&vddv
-reset
+let clk_high = base_clk + held*vddv
+alter @vclk[pwl] = clk_high
 save all
 op
 let vdsat1 = @m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
@@ -49,14 +66,12 @@ let tau_ns = 1e9/(2*3.14159265*f3db)
 * bitline loading at 10 MHz, through the 1 kohm sources, column included
 ac lin 1 10meg 10meg
 let cin_diff_ff = 1e15*imag((v(sbl) - v(bl))/1k/v(bl))/(2*3.14159265*10meg)
-alterparam acphase = 0
-reset
+alter @vblb[acphase] = 0
 ac lin 1 10meg 10meg
 let cin_cm_ff = 1e15*imag((v(sbl) - v(bl))/1k/v(bl))/(2*3.14159265*10meg)
 
 * equaliser on: clk low
-alterparam clk0 = 0
-reset
+alter @vclk[pwl] = base_clk
 op
 let eq_kohm = 1e-3/@m.xamp.xeq.msky130_fd_pr__nfet_03v3_nvt[gds]
 
@@ -64,14 +79,16 @@ let eq_kohm = 1e-3/@m.xamp.xeq.msky130_fd_pr__nfet_03v3_nvt[gds]
 * earliest edge, least from sae_g's rise until the first latch output crosses half the supply, since
 * sae_g's rise pulls the outputs down in common mode. Device quantities are not saved in a transient
 * here, so vds comes from the nodes and vdsat is held at its value in the evaluation phase.
-alterparam clk0 = 0
+delete all
 save sae_g op_n on_n outp outn xamp.tail
 let half = vddv/2
 foreach polarity 1 -1
   let vdv = 0.01*$polarity
-  alterparam vd = $&vdv
-  reset
-  tran 20p 5.5n
+  let ramp_bl = base_bl - end_point*(abs(vdv) - vdv)/2
+  let ramp_blb = base_blb - end_point*(abs(vdv) + vdv)/2
+  alter @vbl[pwl] = ramp_bl
+  alter @vblb[pwl] = ramp_blb
+  tran 50p 5.5n
   let m1 = v(outn) - v(xamp.tail) - vdsat1
   let m2 = v(outp) - v(xamp.tail) - vdsat2
   let margin = (m1 + m2 - abs(m1 - m2))/2

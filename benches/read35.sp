@@ -11,14 +11,26 @@ let wrong = 0
 let swing = 0
 let release_ns = 0
 let window_ns = 1e3
+let base_bl = 0
+let base_blb = 0
+let end_point = 0
+let ramp_bl = 0
+let ramp_blb = 0
 op
 let half = v(vdd)/2
+
+* each read sets the end of the bitline ramps with alter, since a reset loads the kit's models again
+let base_bl = @vbl[pwl]
+let base_blb = @vblb[pwl]
+let end_point = vector(length(base_bl)) eq (length(base_bl) - 1)
 
 foreach polarity 1 -1
   let sign = $polarity
   let vdv = 0.035*sign
-  alterparam vd = $&vdv
-  reset
+  let ramp_bl = base_bl - end_point*(abs(vdv) - vdv)/2
+  let ramp_blb = base_blb - end_point*(abs(vdv) + vdv)/2
+  alter @vbl[pwl] = ramp_bl
+  alter @vblb[pwl] = ramp_blb
   tran 50p 7.6n
   let qv = -1
   meas tran qv find v(q) at=7.55n
@@ -35,8 +47,10 @@ end
 * gain reached at t_sae, from reads of plus and minus 10 mV
 foreach polarity 1 -1
   let vdv = 0.01*$polarity
-  alterparam vd = $&vdv
-  reset
+  let ramp_bl = base_bl - end_point*(abs(vdv) - vdv)/2
+  let ramp_blb = base_blb - end_point*(abs(vdv) + vdv)/2
+  alter @vbl[pwl] = ramp_bl
+  alter @vblb[pwl] = ramp_blb
   tran 50p 4.5n
   let out = v(xcore.outp) - v(xcore.outn)
   meas tran odt find out at=4.45n

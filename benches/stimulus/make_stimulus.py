@@ -63,7 +63,7 @@ def render():
     # bench-side reference waveforms for the measurement, held across the next clk rise
     lines.append(pwl("vexpect", "expect", [(rise(c) + 5.5, rise(c + 1) + 5.4, "{vdd}") for c, _, bit in reads if bit]))
     lines.append(pwl("vcheck", "check", [(rise(c) + 5.5, rise(c + 1) + 5.4, "{vdd}") for c, _, _ in reads]))
-    lines.append(f".tran 20p {rise(last) + 1.0:.1f}n")
+    lines.append(f".tran 50p {rise(last) + 1.0:.1f}n")
     return "\n".join(lines) + "\n"
 
 

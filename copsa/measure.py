@@ -5,6 +5,9 @@ import numpy as np
 # q is sampled this long before the next clk rise, after the decision and before the next read
 SAMPLE_LEAD = 0.1e-9
 
+# q of a column read is valid this long after clk falls
+Q_VALID = 1.5e-9
+
 
 class MeasureError(Exception):
     pass
@@ -202,7 +205,85 @@ def wakeup(paths):
     return {name: worst(result[name] for result in results) for name, worst in WAKEUP_WORST.items()}
 
 
-KINDS = {"reads": reads, "wakeup": wakeup}
+def first_after(times, after, what, path):
+    later = times[times > after]
+    if not len(later):
+        raise MeasureError(f"{path}: {what} after {after * 1e9:.3f} ns not found")
+    return later[0]
+
+
+def measure_column_file(table):
+    time, half = table["time"], table["vdd"] / 2
+    clk = table.level("clk")
+    clk_rises, clk_falls = crossings(time, clk, +1), crossings(time, clk, -1)
+    sae_rises = crossings(time, table.level("sae"), +1)
+    if not len(sae_rises):
+        raise MeasureError(f"{table.path}: sae never rises")
+
+    line = table["bl"] - table["blb"]
+    output = table["outp"] - table["outn"]
+    lowest = np.minimum(table["op_n"], table["on_n"]) - half
+    reads = []
+    for sae in sae_rises:
+        starts = clk_rises[clk_rises < sae]
+        if not len(starts):
+            raise MeasureError(f"{table.path}: no clk rise ahead of sae at {sae * 1e9:.3f} ns")
+        start = starts[-1]
+        end = first_after(clk_falls, sae, "clk fall", table.path)
+        release = first_after(crossings(time, table.level("eq"), -1), start, "eq fall", table.path)
+        strobe = first_after(crossings(time, table.level("sae_g"), +1), start, "sae_g rise", table.path)
+        if not start < release < sae <= strobe < end:
+            raise MeasureError(f"{table.path}: read from {start * 1e9:.3f} ns out of order")
+
+        # q where it is valid, against the expected data there
+        sample = end + Q_VALID
+        if sample > time[-1]:
+            raise MeasureError(f"{table.path}: the run ends before q is valid at {sample * 1e9:.3f} ns")
+        one = np.interp(sample, time, table.level("expect")) >= 0
+        sign = 1 if one else -1
+
+        # the decision ends when an output of the latch crosses half the supply; a read still
+        # undecided is held to clk's fall
+        decided = crossings(time, lowest, -1)
+        decided = decided[(decided > strobe) & (decided < end)]
+        decision = decided[0] if len(decided) else end
+
+        # input pair Vds less Vdsat, with vdsat held at its value when sae_g rises
+        vdsat_bl = np.interp(strobe, time, table["vdsat_bl"])
+        vdsat_blb = np.interp(strobe, time, table["vdsat_blb"])
+        inside = (time > strobe) & (time < decision)
+        at = np.concatenate(([strobe], time[inside], [decision]))
+        tail = np.interp(at, time, table["tail"])
+        margin = np.minimum(np.interp(at, time, table["outn"]) - tail - vdsat_bl,
+                            np.interp(at, time, table["outp"]) - tail - vdsat_blb)
+
+        reads.append({
+            "wrong": (np.interp(sample, time, table.level("q")) >= 0) != one,
+            "dv_release": sign * np.interp(release, time, line),
+            "dv_sae": sign * np.interp(sae, time, line),
+            "preamp": sign * np.interp(sae, time, output),
+            "margin": float(margin.min()),
+            "decision": decision - strobe,
+        })
+
+    return {
+        "errors": int(sum(read["wrong"] for read in reads)),
+        "reads": len(reads),
+        "dv_mv": float(min(read["dv_sae"] for read in reads) * 1e3),
+        "dv_release_mv": float(min(read["dv_release"] for read in reads) * 1e3),
+        "preamp_mv": float(min(read["preamp"] for read in reads) * 1e3),
+        "vds_margin_decision_v": float(min(read["margin"] for read in reads)),
+        "decision_ns": float(max(read["decision"] for read in reads) * 1e9),
+    }
+
+
+def column(paths):
+    if len(paths) != 1:
+        raise MeasureError("column takes one file")
+    return measure_column_file(load(paths[0]))
+
+
+KINDS = {"reads": reads, "wakeup": wakeup, "column": column}
 
 
 def main(argv=None):

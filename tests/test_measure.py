@@ -300,3 +300,114 @@ def test_bad_second_file_fails(tmp_path):
     result = run_cli("wakeup", good, tmp_path / "absent.txt")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# small-signal column reads: clk rises at each start, eq falls 1.2 ns later, the bitline differential
+# ramps from 0.2 ns to 3.2 ns, sae and sae_g rise at 3.45 and 3.5 ns and the latch decides at 3.9 ns
+
+COLUMN_PERIOD = 20 * NS
+
+
+def column_read(start, bit, swing, output, vdsat, right=True, vdd=1.8):
+    sign = 1 if bit else -1
+    ramp = [(0.0, 0.0), (start + 0.2 * NS, 0.0), (start + 3.2 * NS, swing), (start + 5 * NS, swing),
+            (start + 5.5 * NS, 0.0)]
+    falling = "op_n" if bit else "on_n"
+    read = 1 if bit == right else 0
+    return {
+        "clk": [(start, vdd), (start + 5 * NS, 0.0)],
+        "eq": [(start + 1.2 * NS, 0.0), (start + 5.2 * NS, vdd)],
+        "sae": [(start + 3.45 * NS, vdd), (start + 5 * NS, 0.0)],
+        "sae_g": [(start + 3.5 * NS, vdd), (start + 5.05 * NS, 0.0)],
+        "expect": [(start, bit * vdd)],
+        "q": [(start + 4.0 * NS, read * vdd)],
+        "line": [(when, sign * value) for when, value in ramp],
+        "output": [(start + 3.2 * NS, sign * output)],
+        # the tail rises in the decision and again after it, and vdsat moves once sae_g is high
+        "tail": [(start + 3.6 * NS, 0.4), (start + 4.2 * NS, 0.8), (start + 5.2 * NS, 0.3)],
+        "vdsat": [(start + 0.5 * NS, vdsat), (start + 4.0 * NS, 0.5)],
+        falling: [(start + 3.9 * NS, 0.0), (start + 5.2 * NS, vdd)],
+    }
+
+
+def column_table(path, reads, vdd=1.8, drop=(), end=None):
+    starts = NS + COLUMN_PERIOD * np.arange(len(reads))
+    parts = [column_read(start, **read) for start, read in zip(starts, reads)]
+    changes = {name: sorted(change for part in parts for change in part.get(name, []))
+               for name in ("clk", "eq", "sae", "sae_g", "expect", "q", "output", "tail", "vdsat", "op_n", "on_n")}
+    line = [(0.0, 0.0)] + [point for part in parts for point in part["line"][1:]]
+    output = steps(0.0, changes["output"])
+
+    def shifted(points, offset):
+        return [(when, offset + value) for when, value in points]
+
+    signals = {
+        "vdd": [(0.0, vdd)],
+        "clk": steps(0.0, changes["clk"]),
+        "sae": steps(0.0, changes["sae"]),
+        "sae_g": steps(0.0, changes["sae_g"]),
+        "eq": steps(vdd, changes["eq"]),
+        "q": steps(0.0, changes["q"]),
+        "expect": steps(0.0, changes["expect"]),
+        "bl": shifted(line, vdd),
+        "blb": [(0.0, vdd)],
+        "outp": shifted(output, 0.9),
+        "outn": [(0.0, 0.9)],
+        "tail": steps(0.3, changes["tail"]),
+        "op_n": steps(vdd, changes["op_n"]),
+        "on_n": steps(vdd, changes["on_n"]),
+        "vdsat_bl": steps(0.5, changes["vdsat"]),
+        "vdsat_blb": steps(0.5, changes["vdsat"]),
+    }
+    return write_table(path, signals, end or starts[-1] + 8 * NS, drop)
+
+
+ONE = dict(bit=1, swing=0.045, output=0.12, vdsat=0.2)
+ZERO = dict(bit=0, swing=0.036, output=0.15, vdsat=0.3)
+
+# at the release a third of the swing; the margin is the lower output less the raised tail and vdsat:
+# the read of a 1 has outp 1.02 and outn 0.9, the read of a 0 outp 0.75 and outn 0.9
+COLUMN = {"errors": 0, "reads": 2, "dv_mv": 36.0, "dv_release_mv": 12.0, "preamp_mv": 120.0,
+          "vds_margin_decision_v": 0.75 - 0.4 - 0.3, "decision_ns": 0.4}
+
+
+@pytest.mark.parametrize("order", [(ONE, ZERO), (ZERO, ONE)])
+def test_column_known_reads_in_either_order(tmp_path, order):
+    path = column_table(tmp_path / "column_small.txt", list(order))
+    assert_figures(measure.column([path]), COLUMN)
+
+    result = run_cli("column", path)
+    assert result.returncode == 0, result.stderr
+    assert_figures(parse(result.stdout), COLUMN)
+
+
+def test_column_counts_a_wrong_read(tmp_path):
+    path = column_table(tmp_path / "column_small.txt", [ONE, dict(ZERO, right=False)])
+    assert measure.column([path])["errors"] == 1
+
+
+def column_without_vdsat(path):
+    return "column", column_table(path, [ONE, ZERO], drop=("vdsat_blb",))
+
+
+def column_ends_early(path):
+    return "column", column_table(path, [ONE, ZERO], end=NS + COLUMN_PERIOD + 6 * NS)
+
+
+def column_garbled(path):
+    column_table(path, [ONE, ZERO])
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "#", 2)
+    path.write_text("\n".join(lines) + "\n")
+    return "column", path
+
+
+@pytest.mark.parametrize("case", [column_without_vdsat, column_ends_early, column_garbled])
+def test_column_bad_input_fails(tmp_path, case):
+    kind, path = case(tmp_path / "input.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.KINDS[kind]([path])
+
+    result = run_cli(kind, path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout

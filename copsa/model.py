@@ -109,18 +109,8 @@ def preamp_runs(points):
 
 def read_runs(points):
     template = (DECKS / "read.sp").read_text()
-    text = ""
-    for name, millivolts in points:
-        # a read of a 0 starts from q = 1, which force would clear, so force stays low
-        negative = millivolts < 0
-        text += fill(template, {
-            "VD": f"{millivolts / 1000:.7g}",
-            "QINIT": int(negative),
-            "FORCE": "alter @vforce[pwl] = [ 0 0 1e-9 0 ]" if negative else "* force as in the fixture",
-            "STOP": ns(READ_STOP),
-            "FILE": name,
-        })
-    return text
+    return "".join(fill(template, {"VD": f"{millivolts / 1000:.7g}", "STOP": ns(READ_STOP), "FILE": name})
+                   for name, millivolts in points)
 
 
 def sense_deck(env, vdd, body):
@@ -511,7 +501,8 @@ def evaluate(env):
     reads += [(name, millivolts) for millivolts, name in compare_points.items()]
     body = fill((DECKS / "transients.sp").read_text(), {
         "PREAMP_RUNS": preamp_runs([(name, millivolts) for millivolts, name in preamp_points.items()]),
-        "READ_RUNS": read_runs(reads),
+        "ONE_RUNS": read_runs([(name, millivolts) for name, millivolts in reads if millivolts >= 0]),
+        "ZERO_RUNS": read_runs([(name, millivolts) for name, millivolts in reads if millivolts < 0]),
     })
     run_ngspice(folder, "model_transients", sense_deck(env, vdd, body))
 

@@ -4,11 +4,13 @@ let hi = 0.03
 let mid = 0
 let step = 0
 let qv = -1
+save q
 while step < @STEPS@
   let mid = (lo + hi)/2
-  alterparam vd = $&mid
-  reset
-  save q
+  let ramp_bl = base_bl - end_point*(abs(mid) - mid)/2
+  let ramp_blb = base_blb - end_point*(abs(mid) + mid)/2
+  alter @vbl[pwl] = ramp_bl
+  alter @vblb[pwl] = ramp_blb
   tran 50p @STOP@n
   let qv = -1
   meas tran qv find v(q) at=@READ_AT@n

@@ -14,6 +14,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 let half = @HALF@
+
+* reads set the end of the bitline ramps with alter, since a reset loads the kit's models again; the
+* vectors are made before the first analysis, so that every analysis's plot reaches them
+let base_bl = @vbl[pwl]
+let base_blb = @vblb[pwl]
+let end_point = vector(length(base_bl)) eq (length(base_bl) - 1)
+let ramp_bl = base_bl
+let ramp_blb = base_blb
+let vdv = 0
 @BODY@
 .endc
 .end

@@ -39,6 +39,7 @@ class Device:
     model: str
     w: float
     l: float
+    fingers: tuple = ()
 
 
 # netlists
@@ -112,42 +113,74 @@ def parse_device(words):
                   sizes["w"], sizes["l"])
 
 
-def core_devices(netlist_text):
-    cells = subcircuits(netlist_text, (PREAMP, LATCH))
+def group(cell, name):
+    """A device drawn as fingers, one instance each (name_0, name_1, ...), or a single instance: the
+    whole device, with its total width and the finger instances it stands for."""
+    pattern = re.compile(rf"{re.escape(name)}(_\d+)?$")
+    parts = [device for key, device in cell.items() if pattern.match(key)]
+    if not parts:
+        return None
+    first = parts[0]
+    for part in parts[1:]:
+        if (part.model, part.w, part.l, part.nodes) != (first.model, first.w, first.l, first.nodes):
+            raise BudgetError(f"{part.name} differs from {first.name}, a finger of the same device")
+    return Device(name, first.nodes, first.model, sum(part.w for part in parts), first.l,
+                  tuple(part.name for part in parts))
+
+
+def finger(device):
+    """One finger of a device, whose width sets the model's bin."""
+    return Device(device.fingers[0], device.nodes, device.model, device.w / len(device.fingers), device.l,
+                  device.fingers[:1])
+
+
+PREAMP_PAIRS = {"input": ("xin1", "xin2"), "load": ("xdn", "xdp"), "cross": ("xxn", "xxp"),
+                "source": ("xsn", "xsp")}
+LATCH_PAIRS = {"latch_in": ("xinp", "xinn"), "regen_n": ("xnp", "xnn"), "regen_p": ("xpp", "xpn")}
+
+
+def cell_groups(cells):
+    """The matched devices of the preamplifier and the latch, each as one Device with its fingers."""
     for cell in (PREAMP, LATCH):
         if cell not in cells:
             raise BudgetError(f"{cell} is not in the netlist")
-    preamp = cells[PREAMP]
-    latch = cells[LATCH]
-    names = {PREAMP: ("xin1", "xin2", "xdn", "xdp", "xxn", "xxp"),
-             LATCH: ("xinp", "xinn", "xnp", "xnn", "xpp", "xpn")}
-    for cell, wanted in names.items():
-        missing = [name for name in wanted if name not in cells[cell]]
-        if missing:
-            raise BudgetError(f"{cell}: no device {', '.join(missing)}")
+    groups = {}
+    for cell, pairs in ((PREAMP, PREAMP_PAIRS), (LATCH, LATCH_PAIRS)):
+        for names in pairs.values():
+            for name in names:
+                device = group(cells[cell], name)
+                if device is None:
+                    raise BudgetError(f"{cell}: no device {name}")
+                groups[(cell, name)] = device
+    return groups
+
+
+def core_devices(netlist_text):
+    cells = subcircuits(netlist_text, (PREAMP, LATCH))
+    groups = cell_groups(cells)
+
+    def of(name, cell=PREAMP):
+        return groups[(cell, name)]
 
     # the loads' roles are read from their connections, not only their names
     for name in ("xdn", "xdp"):
-        drain, gate = preamp[name].nodes[:2]
+        drain, gate = of(name).nodes[:2]
         if drain != gate:
             raise BudgetError(f"{PREAMP}.{name} is not diode-connected")
     for name, other in (("xxn", "xdp"), ("xxp", "xdn")):
-        if preamp[name].nodes[1] != preamp[other].nodes[0]:
+        if of(name).nodes[1] != of(other).nodes[0]:
             raise BudgetError(f"{PREAMP}.{name} is not cross-coupled to the other output")
+    for name, diode in (("xsn", "xdn"), ("xsp", "xdp")):
+        if of(name).nodes[2] != of(diode).nodes[2]:
+            raise BudgetError(f"{PREAMP}.{name} is not a source from the loads' supply")
 
-    pairs = {"input": ("xin1", "xin2"), "load": ("xdn", "xdp"), "cross": ("xxn", "xxp")}
     core = {}
-    for role, (first, second) in pairs.items():
-        a, b = preamp[first], preamp[second]
-        if (a.model, a.w, a.l) != (b.model, b.w, b.l):
-            raise BudgetError(f"{PREAMP}: {first} and {second} differ")
-        core[role] = a
-    for role, (first, second) in {"latch_in": ("xinp", "xinn"), "regen_n": ("xnp", "xnn"),
-                                  "regen_p": ("xpp", "xpn")}.items():
-        a, b = latch[first], latch[second]
-        if (a.model, a.w, a.l) != (b.model, b.w, b.l):
-            raise BudgetError(f"{LATCH}: {first} and {second} differ")
-        core[role] = a
+    for cell, pairs in ((PREAMP, PREAMP_PAIRS), (LATCH, LATCH_PAIRS)):
+        for role, (first, second) in pairs.items():
+            a, b = of(first, cell), of(second, cell)
+            if (a.model, a.w, a.l, len(a.fingers)) != (b.model, b.w, b.l, len(b.fingers)):
+                raise BudgetError(f"{cell}: {first} and {second} differ")
+            core[role] = a
     return core
 
 
@@ -407,19 +440,41 @@ PARAMETERS = ("gm", "id", "vth", "vdsat", "vgs", "vds")
 
 def op_lines(instance, devices):
     lines = []
-    for name, device in devices:
-        for parameter in PARAMETERS:
-            lines.append(f"let {name}_{parameter} = {probe(instance, device)}[{parameter}]")
-            lines.append(f'echo "{name}_{parameter} = $&{name}_{parameter}"')
+    for device in devices:
+        for name in device.fingers:
+            part = Device(name, device.nodes, device.model, device.w, device.l)
+            for parameter in PARAMETERS:
+                lines.append(f"let {name}_{parameter} = {probe(instance, part)}[{parameter}]")
+                lines.append(f'echo "{name}_{parameter} = $&{name}_{parameter}"')
     return lines
 
 
+OP_GROUPS = ("xin1", "xin2", "xdn", "xdp", "xxn", "xxp", "xsn", "xsp", "xtail")
+
+
+def op_wanted(devices):
+    return [f"{name}_{parameter}" for device in devices for name in device.fingers for parameter in PARAMETERS]
+
+
+def op_totals(figures, devices):
+    """Each device's operating point from its fingers: gm and id summed, the rest of the first."""
+    totals = dict(figures)
+    for device in devices:
+        for parameter in PARAMETERS:
+            values = [figures[f"{name}_{parameter}"] for name in device.fingers]
+            totals[f"{device.name}_{parameter}"] = sum(values) if parameter in ("gm", "id") else values[0]
+    return totals
+
+
 def preamp_deck(header, netlist, preamp_cell):
-    devices = [(name, preamp_cell[name]) for name in ("xin1", "xin2", "xdn", "xdp", "xxn", "xxp", "xtail")]
-    delvto = f"{probe('xamp', preamp_cell['xin1'])}[delvto]"
+    devices = [group(preamp_cell, name) for name in OP_GROUPS]
+    if any(device is None for device in devices):
+        raise BudgetError(f"{PREAMP}: no device {', '.join(name for name, device in zip(OP_GROUPS, devices) if device is None)}")
+    stepped = devices[0]
+    delvto = [f"{probe('xamp', Device(name, [], stepped.model, 0, 0))}[delvto]" for name in stepped.fingers]
     control = [
         ".control",
-        *[f"let {name} = 0" for name in ("vddv", "delvto_in", "delvto_low", "delvto_high")],
+        *[f"let {name} = 0" for name in ["vddv"] + [f"delvto_{index}" for index in range(len(delvto))]],
         "op",
         "let vddv = v(vdd)",
         "",
@@ -431,9 +486,7 @@ def preamp_deck(header, netlist, preamp_cell):
         *op_lines("xamp", devices),
         "let outcm_v = (v(outp) + v(outn))/2",
         'echo "outcm_v = $&outcm_v"',
-        f"let delvto_in = {delvto}",
-        f"let delvto_low = delvto_in - {READ_MV / 1000:g}",
-        f"let delvto_high = delvto_in + {READ_MV / 1000:g}",
+        *[f"let delvto_{index} = {probe_text}" for index, probe_text in enumerate(delvto)],
         "",
         "* reads of plus and minus 10 mV ramped over the wordline window",
         "alterparam clk0 = 0",
@@ -451,13 +504,15 @@ def preamp_deck(header, netlist, preamp_cell):
             f"wrdata gain_{label}.txt v(outp) v(outn)",
         ]
 
-    # a static offset of 10 mV either way, as a threshold step on xin1 from the start, for the
-    # gain that a mismatch sees by t_sae; xin1 is on bl, so a lower threshold reads as bl high
+    # a static offset of 10 mV either way, as a threshold step on every finger of xin1 from the
+    # start, for the gain that a mismatch sees by t_sae; xin1 is on bl, so a lower threshold reads as
+    # bl high
     control.append("alterparam vd = 0")
-    for label, shift in (("plus", "delvto_low"), ("minus", "delvto_high")):
+    for label, sign in (("plus", -1), ("minus", 1)):
         control += [
             "reset",
-            f"alter {delvto} = $&{shift}",
+            *[f"alter {probe_text} = delvto_{index} + {sign * READ_MV / 1000:g}"
+              for index, probe_text in enumerate(delvto)],
             "tran 50p 5n",
             "let out = v(outp) - v(outn)",
             f"let ost_{label} = 1e3",
@@ -492,7 +547,7 @@ LATCH_CASES = (
 
 
 def perturbed_latch(netlist_text, latch_cell):
-    """The netlist with a source in series with the gate of xinp, xnp and xpp."""
+    """The netlist with a source in series with the gate of xinp, xnp and xpp, shared by their fingers."""
     lines = netlist_text.splitlines()
     start = next((index for index, line in enumerate(lines)
                   if re.match(rf"\s*\.subckt\s+{LATCH}\s", line, re.IGNORECASE)), None)
@@ -506,13 +561,14 @@ def perturbed_latch(netlist_text, latch_cell):
     done = set()
     for line in lines[start + 1:end]:
         words = line.split()
-        name = words[0].lower() if words else ""
+        name = re.sub(r"_\d+$", "", words[0].lower()) if words else ""
         if name not in PERTURBED:
             body.append(line)
             continue
         words[2] = f"{name}_gate"
         body.append(" ".join(words))
-        body.append(f"v{name}_shift {name}_gate {latch_cell[name].nodes[1]} dc {{{PERTURBED[name]}}}")
+        if name not in done:
+            body.append(f"v{name}_shift {name}_gate {group(latch_cell, name).nodes[1]} dc {{{PERTURBED[name]}}}")
         done.add(name)
     if done != set(PERTURBED):
         raise BudgetError(f"{LATCH}: no line for {', '.join(sorted(set(PERTURBED) - done))}")
@@ -566,8 +622,10 @@ def latch_deck(header, netlist, latch_cell):
             control += bisection_lines(label, read_time)
             control.append(f"alterparam {PERTURBED[name]} = 0")
         elif label.startswith("beta"):
-            mobility = f"alter {probe('xlat', latch_cell[name])}[mulu0] = {value:g}"
-            control += bisection_lines(label, read_time, [mobility])
+            device = group(latch_cell, name)
+            mobility = [f"alter {probe('xlat', Device(part, [], device.model, 0, 0))}[mulu0] = {value:g}"
+                        for part in device.fingers]
+            control += bisection_lines(label, read_time, mobility)
         else:
             control += bisection_lines(label, read_time)
     control += [".endc", ".end"]
@@ -610,15 +668,15 @@ def evaluate(env=None, workdir=None):
     # constants: threshold from the simulated models, oxide from the per-bin models
     constants = {}
     for role, device in core.items():
-        avt = models.threshold_constant(device)
-        oxide, _ = models.oxide_constant(device, process)
+        avt = models.threshold_constant(finger(device))
+        oxide, _ = models.oxide_constant(finger(device), process)
         constants[role] = (pair_sigma(avt, device), pair_sigma(oxide, device))
 
     header, netlist = header_path.resolve(), netlist_path.resolve()
-    wanted = [f"{name}_{parameter}" for name in ("xin1", "xin2", "xdn", "xdp", "xxn", "xxp")
-              for parameter in PARAMETERS]
+    devices = [group(cells[PREAMP], name) for name in OP_GROUPS]
     preamp = run_ngspice(workdir, "budget_preamp", preamp_deck(header, netlist, cells[PREAMP]),
-                         wanted + ["outcm_v", "odt_plus", "odt_minus", "ost_plus", "ost_minus"])
+                         op_wanted(devices) + ["outcm_v", "odt_plus", "odt_minus", "ost_plus", "ost_minus"])
+    preamp = op_totals(preamp, devices)
 
     latch_netlist = workdir / "budget_latch_cells.spice"
     latch_netlist.write_text(perturbed_latch(netlist_text, cells[LATCH]))
@@ -646,14 +704,13 @@ def combine(constants, preamp, latch):
         if not value > 0:
             raise BudgetError(f"{name} is {value:g}")
 
-    gm = {role: mean_of(preamp, names, "gm") for role, names in
-          (("input", ("xin1", "xin2")), ("load", ("xdn", "xdp")), ("cross", ("xxn", "xxp")))}
-    current = {role: mean_of(preamp, names, "id") for role, names in
-               (("input", ("xin1", "xin2")), ("load", ("xdn", "xdp")), ("cross", ("xxn", "xxp")))}
+    gm = {role: mean_of(preamp, names, "gm") for role, names in PREAMP_PAIRS.items()}
+    current = {role: mean_of(preamp, names, "id") for role, names in PREAMP_PAIRS.items()}
 
-    # sigma^2(ED0) = sigma^2(dVth) + sigma^2(dbeta/beta) (id/gm)^2, loads referred by gm or id over gm_in
+    # sigma^2(ED0) = sigma^2(dVth) + sigma^2(dbeta/beta) (id/gm)^2, loads and sources referred by gm or
+    # id over gm_in
     terms = {}
-    for role in ("input", "load", "cross"):
+    for role in PREAMP_PAIRS:
         vth, beta = constants[role]
         terms[f"{role}_vth"] = vth * (1.0 if role == "input" else gm[role] / gm["input"])
         terms[f"{role}_beta"] = beta * current[role] / gm["input"]
@@ -705,9 +762,11 @@ def combine(constants, preamp, latch):
         "gm_in_us": 1e6 * gm["input"],
         "gm_load_us": 1e6 * gm["load"],
         "gm_cross_us": 1e6 * gm["cross"],
+        "gm_source_us": 1e6 * gm["source"],
         "id_in_ua": 1e6 * current["input"],
         "id_load_ua": 1e6 * current["load"],
         "id_cross_ua": 1e6 * current["cross"],
+        "id_source_ua": 1e6 * current["source"],
         "veg_half_in_mv": 1e3 * current["input"] / gm["input"],
         "vdsat_in_mv": 1e3 * mean_of(preamp, ("xin1", "xin2"), "vdsat"),
         "outcm_v": preamp["outcm_v"],

@@ -3,14 +3,15 @@ import os
 import sys
 from pathlib import Path
 
-from copsa.budget import (FIXTURES, LATCH, PREAMP, BudgetError, ContinuousModels, evaluate, expand,
-                          pair_sigma, probe, read, run_ngspice, subcircuits)
+from copsa.budget import (FIXTURES, LATCH, PREAMP, BudgetError, ContinuousModels, Device, evaluate, expand,
+                          finger, group, pair_sigma, probe, read, run_ngspice, subcircuits)
 
 # one device of each matched pair takes the threshold step: role, fixture instance, cell, device
 STEPPED = (
     ("input", "xamp", PREAMP, "xin1"),
     ("load", "xamp", PREAMP, "xdn"),
     ("cross", "xamp", PREAMP, "xxn"),
+    ("source", "xamp", PREAMP, "xsn"),
     ("latch_in", "xlat", LATCH, "xinp"),
     ("regen_n", "xlat", LATCH, "xnp"),
     ("regen_p", "xlat", LATCH, "xpp"),
@@ -56,25 +57,31 @@ def bisection(label, centre, span, steps, after_reset=()):
     ]
 
 
-def clocked_deck(header, netlist, cells):
+def finger_probes(instance, device):
+    return [f"{probe(instance, Device(name, [], device.model, 0, 0))}[delvto]" for name in device.fingers]
+
+
+def clocked_deck(header, netlist, devices):
     control = [
         ".control",
         *[f"let {name} = 0" for name in ["half", "lo", "hi", "mid", "step", "qv"]
           + [f"{kind}_{label}" for kind in ("offset", "edge")
              for label in ["none"] + [role for role, *_ in STEPPED]]
-          + [f"{kind}_{role}" for kind in ("delvto", "shifted") for role, *_ in STEPPED]],
+          + [f"delvto_{role}_{index}" for role, instance, *_ in STEPPED
+             for index in range(len(devices[role].fingers))]],
         "op",
         "let half = v(vdd)/2",
     ]
-    for role, instance, cell, name in STEPPED:
-        control += [
-            f"let delvto_{role} = {probe(instance, cells[cell][name])}[delvto]",
-            f"let shifted_{role} = delvto_{role} + {STEP:g}",
-        ]
+    for role, instance, *_ in STEPPED:
+        for index, text in enumerate(finger_probes(instance, devices[role])):
+            control.append(f"let delvto_{role}_{index} = {text}")
     control += ["save vdd q", *bisection("none", "0", SPAN, STEPS)]
-    for role, instance, cell, name in STEPPED:
-        alter = f"alter {probe(instance, cells[cell][name])}[delvto] = $&shifted_{role}"
-        control += bisection(role, "offset_none", STEP_SPAN, STEP_STEPS, [alter])
+
+    # every finger of the stepped device moves by the same step
+    for role, instance, *_ in STEPPED:
+        alters = [f"alter {text} = delvto_{role}_{index} + {STEP:g}"
+                  for index, text in enumerate(finger_probes(instance, devices[role]))]
+        control += bisection(role, "offset_none", STEP_SPAN, STEP_STEPS, alters)
     control += [".endc", ".end"]
     return "\n".join([
         "Copsa clocked offset sensitivities: a threshold step on one device, bisected on the sense path",
@@ -84,6 +91,16 @@ def clocked_deck(header, netlist, cells):
         *control,
         "",
     ])
+
+
+def stepped_devices(cells):
+    devices = {}
+    for role, _, cell, name in STEPPED:
+        device = group(cells.get(cell, {}), name)
+        if device is None:
+            raise BudgetError(f"{cell}: no device {name}")
+        devices[role] = device
+    return devices
 
 
 def combine(constants, offsets):
@@ -114,16 +131,13 @@ def clocked(env=None, workdir=None):
     header_path, netlist_path = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
     cells = subcircuits(read(netlist_path), (PREAMP, LATCH))
     models = ContinuousModels(read(header_path))
-    constants = {}
-    for role, _, cell, name in STEPPED:
-        if cell not in cells or name not in cells[cell]:
-            raise BudgetError(f"{cell}: no device {name}")
-        device = cells[cell][name]
-        constants[role] = pair_sigma(models.threshold_constant(device), device)
+    devices = stepped_devices(cells)
+    constants = {role: pair_sigma(models.threshold_constant(finger(device)), device)
+                 for role, device in devices.items()}
     wanted = [f"{kind}_{label}" for kind in ("offset", "edge")
               for label in ["none"] + [role for role, *_ in STEPPED]]
     offsets = run_ngspice(workdir, "clocked", clocked_deck(header_path.resolve(), netlist_path.resolve(),
-                                                           cells), wanted)
+                                                           devices), wanted)
     return combine(constants, offsets)
 
 

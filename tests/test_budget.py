@@ -15,13 +15,19 @@ from copsa import budget  # noqa: E402
 from copsa.budget import BudgetError  # noqa: E402
 
 CELLS = """
-.subckt copsa_preamp bl blb outp outn eq nbias tail_en vdd vss
+.subckt copsa_preamp bl blb outp outn eq nbias tail_en pbias source_off vdd vss
 * input pair
 xin1 outn bl tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
 xin2 outp blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
-xdn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.7 ad=3.25 as=3.25 pd=22.98 ps=22.98
-xdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt
-+ w=11.2 l=0.7 ad=3.25 as=3.25 pd=22.98 ps=22.98 $ continued
+xdn_0 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.7 ad=1.6 as=1.6 pd=11.5 ps=11.5
+xdn_1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.7 ad=1.6 as=1.6 pd=11.5 ps=11.5
+xdp_0 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.7 ad=1.6 as=1.6 pd=11.5 ps=11.5
+xdp_1 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt
++ w=5.6 l=0.7 ad=1.6 as=1.6 pd=11.5 ps=11.5 $ continued
+xsn sourcen pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.6 as=4.6 pd=32.6 ps=32.6
+xsp sourcep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.6 as=4.6 pd=32.6 ps=32.6
+xswn outn source_off sourcen vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswp outp source_off sourcep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xxn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.7 ad=2.44 as=2.44 pd=17.38 ps=17.38
 xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.7 ad=2.44 as=2.44 pd=17.38 ps=17.38
 xtail tail nbias foot vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -45,13 +51,20 @@ def test_sizes_and_types_come_from_the_netlist():
     core = budget.core_devices(CELLS)
     assert (core["input"].model, core["input"].w, core["input"].l) == ("nfet_g5v0d10v5", 40.0, 1.0)
     assert (core["load"].model, core["load"].w, core["load"].l) == ("pfet_01v8_lvt", 11.2, 0.7)
+    assert core["load"].fingers == ("xdn_0", "xdn_1")
+    assert budget.finger(core["load"]).w == pytest.approx(5.6)
+    assert (core["source"].model, core["source"].w, core["source"].fingers) == ("pfet_01v8", 16.0, ("xsn",))
     assert (core["cross"].w, core["cross"].l) == (8.4, 0.7)
     assert (core["regen_n"].model, core["regen_p"].model) == ("nfet_01v8", "pfet_01v8")
     assert core["latch_in"].nodes == ["xp", "inp", "tail", "vss"]
 
 
 @pytest.mark.parametrize("old, new", [
-    ("xdn outn outn vdd", "xdn outn outp vdd"),
+    ("xdn_0 outn outn vdd", "xdn_0 outn outp vdd"),
+    ("xdn_1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6", "xdn_1 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5"),
+    ("xdp_1 outp outp vdd vdd", "xdp_1 outp outp vdd vss"),
+    ("xsp sourcep pbias vdd", "xsp sourcep pbias vss"),
+    ("xsn sourcen", "xqn sourcen"),
     ("xxn outn outp vdd", "xxn outn outn vdd"),
     ("blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40", "blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20"),
     ("w=14 l=0.35", "w=14u l=0.35u"),
@@ -229,7 +242,8 @@ def test_constants_of_the_installed_kit():
 def preamp_figures(**changes):
     figures = {"outcm_v": 1.1, "odt_plus": 0.04, "odt_minus": -0.04, "ost_plus": 0.06, "ost_minus": -0.06}
     for name, gm, current in (("xin1", 500e-6, 40e-6), ("xin2", 500e-6, 40e-6), ("xdn", 200e-6, 22e-6),
-                              ("xdp", 200e-6, 22e-6), ("xxn", 100e-6, 18e-6), ("xxp", 100e-6, 18e-6)):
+                              ("xdp", 200e-6, 22e-6), ("xxn", 100e-6, 18e-6), ("xxp", 100e-6, 18e-6),
+                              ("xsn", 150e-6, 20e-6), ("xsp", 150e-6, 20e-6)):
         figures.update({f"{name}_gm": gm, f"{name}_id": current, f"{name}_vth": 0.5, f"{name}_vdsat": 0.1,
                         f"{name}_vgs": 1.0, f"{name}_vds": 0.5})
     figures.update(changes)
@@ -244,7 +258,7 @@ def latch_figures(**changes):
     return figures
 
 
-CONSTANTS = {"input": (2e-3, 0.002), "load": (4e-3, 0.01), "cross": (6e-3, 0.01),
+CONSTANTS = {"input": (2e-3, 0.002), "load": (4e-3, 0.01), "cross": (6e-3, 0.01), "source": (3e-3, 0.005),
              "latch_in": (3e-3, 0.003), "regen_n": (2e-3, 0.004), "regen_p": (4e-3, 0.005)}
 
 
@@ -258,6 +272,8 @@ def test_terms_and_total_of_known_figures():
     assert figures["load_beta_mv"] == pytest.approx(0.01 * 22 / 500 * 1e3)
     assert figures["cross_vth_mv"] == pytest.approx(6.0 * 100 / 500)
     assert figures["cross_beta_mv"] == pytest.approx(0.01 * 18 / 500 * 1e3)
+    assert figures["source_vth_mv"] == pytest.approx(3.0 * 150 / 500)
+    assert figures["source_beta_mv"] == pytest.approx(0.005 * 20 / 500 * 1e3)
     assert figures["k_latch_in"] == pytest.approx(-1.0)
     assert figures["k_regen_n"] == pytest.approx(-0.5)
     assert figures["k_regen_p"] == pytest.approx(-0.1)
@@ -273,7 +289,8 @@ def test_terms_and_total_of_known_figures():
     assert figures["latch_vth_mv"] == pytest.approx(math.sqrt(3.0 ** 2 + 1.0 ** 2 + 0.4 ** 2))
     assert figures["latch_referred_mv"] == pytest.approx(latch / 4)
     preamp = math.sqrt(sum(figures[f"{name}_mv"] ** 2 for name in
-                           ("input_vth", "input_beta", "load_vth", "load_beta", "cross_vth", "cross_beta")))
+                           ("input_vth", "input_beta", "load_vth", "load_beta", "cross_vth", "cross_beta",
+                            "source_vth", "source_beta")))
     assert figures["preamp_mv"] == pytest.approx(preamp)
     assert figures["offset_sigma_mv"] == pytest.approx(math.hypot(preamp, latch / 4))
     assert figures["offset_sigma_tsae_mv"] == pytest.approx(math.hypot(preamp * 1.5, latch / 4))
@@ -358,9 +375,15 @@ def test_fixtures_are_inlined_with_the_root(tmp_path):
 def test_the_decks_hold_the_project_fixtures():
     cells = budget.subcircuits(CELLS)
     preamp = budget.preamp_deck(Path("/h.spice"), Path("/n.spice"), cells["copsa_preamp"])
-    assert "xamp bl blb outp outn eq nbias tail_en vdd vss copsa_preamp" in preamp
+    assert "xamp bl blb outp outn eq nbias tail_en pbias source_off vdd vss copsa_preamp" in preamp
     assert "$ROOT" not in preamp and ".include /n.spice" in preamp
-    assert "alter @m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&delvto_low" in preamp
+    assert "alter @m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = delvto_0 + -0.01" in preamp
+    # every finger of a load is probed, and the totals add them
+    assert "let xdn_1_gm = @m.xamp.xdn_1.msky130_fd_pr__pfet_01v8_lvt[gm]" in preamp
+    devices = [budget.group(cells["copsa_preamp"], name) for name in ("xdn",)]
+    figures = {f"{name}_{parameter}": 1.0 for name in ("xdn_0", "xdn_1") for parameter in budget.PARAMETERS}
+    totals = budget.op_totals(figures, devices)
+    assert (totals["xdn_gm"], totals["xdn_id"], totals["xdn_vdsat"]) == (2.0, 2.0, 1.0)
     latch = budget.latch_deck(Path("/h.spice"), Path("/n.spice"), cells["copsa_latch"])
     assert latch.count("while step < ") == len(budget.LATCH_CASES)
     assert "alter @m.xlat.xnp.msky130_fd_pr__nfet_01v8[mulu0] = 1.02" in latch

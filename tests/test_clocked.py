@@ -57,16 +57,23 @@ def test_a_missing_offset_fails():
         clocked.combine({role: 0.002 for role in ROLES}, figures)
 
 
-def test_the_deck_steps_one_device_of_each_pair():
+def test_the_deck_steps_every_finger_of_one_device_of_each_pair():
     from copsa import budget
     cells = budget.subcircuits((ROOT / "cells" / "copsa_preamp.spice").read_text()
                                + (ROOT / "cells" / "copsa_latch.spice").read_text(),
                                (budget.PREAMP, budget.LATCH))
-    deck = clocked.clocked_deck(Path("/header.spice"), Path("/cells.spice"), cells)
+    devices = clocked.stepped_devices(cells)
+    deck = clocked.clocked_deck(Path("/header.spice"), Path("/cells.spice"), devices)
     for role, instance, cell, name in clocked.STEPPED:
-        assert f"alter @m.{instance}.{name}.msky130_fd_pr__" in deck
-        assert f"shifted_{role}" in deck
+        for index, part in enumerate(devices[role].fingers):
+            assert f"alter @m.{instance}.{part}.msky130_fd_pr__" in deck
+            assert f"= delvto_{role}_{index} + 0.01" in deck
     assert deck.count("while step <") == 1 + len(clocked.STEPPED)
+
+
+def test_a_missing_device_fails():
+    with pytest.raises(BudgetError):
+        clocked.stepped_devices({"copsa_preamp": {}, "copsa_latch": {}})
 
 
 def test_a_missing_environment_fails(tmp_path):

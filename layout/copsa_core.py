@@ -3,13 +3,17 @@ from pathlib import Path
 
 import klayout.db as db
 
-# device sizes: model, total W (um), L (um), fingers (the counts are fixed by the patterns in build)
+# device sizes: model, total W (um), L (um), fingers (the counts are fixed by the patterns in build);
+# the capacitors' W and L are their top plate's sides
 SIZES = {
     "pre_bitline": ("pfet_01v8", 4.0, 0.15, 2),
     "pre_equaliser": ("pfet_01v8", 2.0, 0.15, 1),
     "amp_input": ("nfet_g5v0d10v5", 40.0, 1.0, 8),
-    "amp_diode": ("pfet_01v8_lvt", 11.2, 0.7, 4),
-    "amp_cross": ("pfet_01v8_lvt", 8.4, 0.7, 3),
+    "amp_diode": ("pfet_01v8_lvt", 6.0, 0.7, 5),
+    "amp_cross": ("pfet_01v8_lvt", 3.6, 0.7, 3),
+    "amp_source": ("pfet_01v8", 4.0, 2.0, 2),
+    "amp_source_switch": ("pfet_01v8", 1.0, 0.15, 1),
+    "amp_neutral": ("cap_mim_m3_1", 2.1, 2.1, 1),
     "amp_tail": ("nfet_01v8", 15.0, 1.0, 4),
     "amp_switch": ("nfet_01v8", 8.0, 0.15, 8),
     "amp_cancel": ("nfet_01v8", 4.0, 1.0, 2),
@@ -24,8 +28,8 @@ SIZES = {
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60),
     "met2_label": (69, 5), "met3_label": (70, 5),
 }
 
@@ -41,6 +45,8 @@ ROW_GAP = 400
 RING = 290
 RING_MARGIN = 400
 SUPPLY = 600          # met2 supply straps outside the rings
+PLATE = 140           # met3 around a MIM top plate, and top plate around its via3
+PLATE_SPACE = 1260    # MIM bottom plate to other met3, 1.2 um and a margin
 
 # strips of these nets get met1 only from their nearest licon to their bus via and li carries the rest
 # of the strip, since a full-length strap couples the preamplifier outputs to the tail and to each other
@@ -49,14 +55,19 @@ SHORT = {"outp", "outn", "amp_tail", "op_n", "on_n", "xp", "xn", "latch_tail"}
 
 # met3 trunks, mirrored about x = 0 (left net, right net); sae_g, the preamplifier tail and the
 # tail's source share the axis, one above the other. nbias and tail_en run on both sides in the tail's
-# block, below the outputs' trunks.
+# block, below the outputs' trunks, and pbias and source_off in the loads' block, where xp and op_n
+# have ended.
 TRUNKS = {0: ("sae_g", "amp_tail"), 1400: ("outp", "outn"), 2600: ("xp", "xn"),
           3600: ("op_n", "on_n"), 4800: ("bl", "blb")}
-TAIL_TRUNKS = {0: ("foot", "foot"), 1400: ("nbias", "nbias"), 2600: ("tail_en", "tail_en")}
+SIDE_TRUNKS = [(0, "foot"), (1400, "nbias"), (2600, "tail_en"), (2600, "source_off"), (3600, "pbias")]
 
 
 def snap(value):
     return int(round(value / 5.0)) * 5
+
+
+def trunk_x(net):
+    return next(side * x for x, pair in TRUNKS.items() for side, name in zip((-1, 1), pair) if name == net)
 
 
 def size(name):
@@ -74,6 +85,7 @@ class Core:
         self.content = db.Box()
         self.cursor = 0
         self.blocks = []
+        self.strips = {}
 
     def box(self, layer, x1, y1, x2, y2):
         box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -139,6 +151,7 @@ class Core:
             xs = [left + i * pitch + STRIP // 2 for i in range(len(strips))]
             for x, net in zip(xs, strips):
                 self.strip(x, bottom, top, sd_at.get(net), net)
+                self.strips.setdefault(net, []).append((x, bottom, top))
             contacts = []
             for index, net in enumerate(gates):
                 x = left + STRIP + index * pitch + length // 2
@@ -184,6 +197,38 @@ class Core:
             y1, y2 = min(y1, track - 160), max(y2, track + 160)
             self.via(net, x, track)
         self.box("met1", x - STRAP // 2, y1, x + STRAP // 2, y2)
+
+    def jumper(self, net, y):
+        """joins the strips of net in met1 along y, between two rows"""
+        xs = [x for x, _, _ in self.strips[net]]
+        for x, bottom, top in self.strips[net]:
+            self.box("met1", x - STRAP // 2, min(bottom, y), x + STRAP // 2, max(top, y))
+        self.box("met1", min(xs) - STRAP // 2, y - STRAP // 2, max(xs) + STRAP // 2, y + STRAP // 2)
+
+    def capacitor(self, bitline, output, y):
+        """a MIM whose bottom plate joins the bitline's trunk and whose top plate reaches the output's
+        trunk in met4, drawn for x > 0 and mirrored to the output's side"""
+        _, width, length, _ = SIZES["amp_neutral"]
+        width, length = snap(width * 1000), snap(length * 1000)
+        sign = 1 if trunk_x(output) > 0 else -1
+        output_x, bitline_x = abs(trunk_x(output)), abs(trunk_x(bitline))
+        left = output_x + 200 + PLATE_SPACE + PLATE
+        plate = db.Box(left, y - length // 2, left + width, y + length // 2)
+
+        def mirrored(layer, x1, y1, x2, y2):
+            self.box(layer, sign * x1, y1, sign * x2, y2)
+
+        mirrored("capm", plate.left, plate.bottom, plate.right, plate.top)
+        mirrored("met3", min(plate.left - PLATE, bitline_x - 200), plate.bottom - PLATE,
+                 max(plate.right + PLATE, bitline_x + 200), plate.top + PLATE)
+        xs = self.array(plate.left + PLATE, plate.right - PLATE, 200, 200)
+        ys = self.array(plate.bottom + PLATE, plate.top - PLATE, 200, 200)
+        for x in xs:
+            for cut in ys:
+                mirrored("via3", x, cut, x + 200, cut + 200)
+        mirrored("met4", xs[0] - 65, ys[0] - 65, xs[-1] + 265, ys[-1] + 265)
+        mirrored("met4", output_x - 200, y - 200, xs[0], y + 200)
+        mirrored("via3", output_x - 100, y - 100, output_x + 100, y + 100)
 
     # blocks and their guard rings
     def block(self, net, kind, extra=()):
@@ -259,7 +304,8 @@ class Core:
             span = self.buses[(net, y)]
             span[0], span[1] = min(span[0], x - 40), max(span[1], x + 40)
             self.box("via2", x - 100, y - 100, x + 100, y + 100)
-        self.box("met3", x - 200, rows[0] - 200, x + 200, rows[-1] + 200)
+        reach = 400 if len(rows) == 1 else 200
+        self.box("met3", x - 200, rows[0] - reach, x + 200, rows[-1] + reach)
         return rows[0]
 
     def finish(self):
@@ -306,27 +352,61 @@ def build():
     core.box("met1", -STRAP // 2, bus - 160, STRAP // 2, tail.bottom)
     core.end_block(400)
 
-    # preamplifier loads, diodes A and B and cross pair a and b (drains outn for A and a)
-    # both pairs are common centroid over the two rows; of such patterns this one gives outp and outn
-    # equal bus lengths, which keeps their wiring capacitance within 1% of each other. The two gate
-    # buses are a free track apart to cut their coupling.
+    # preamplifier loads: the current sources mirrored about the axis with dummies at the ends, their
+    # switches below them with each drain strip at the output's trunk, then the diode loads
     core.block("vdd", "n")
+    fingers = SIZES["amp_source"][3]
+    assert fingers % 2 == 0
+    strips = ["vdd", "vdd"] + ["srcp", "vdd"] * (fingers // 2) + ["srcn", "vdd"] * (fingers // 2) + ["vdd"]
+    sources = core.row("amp_source", [(0, strips, ["vdd"] + ["pbias"] * 2 * fingers + ["vdd"])],
+                       1, [("vdd",)], [("pbias",)])
+    fingers = SIZES["amp_source_switch"][3]
+    outward = (["outp", "srcp"] * fingers)[:fingers + 1]
+    reach = (len(outward) * STRIP + fingers * size("amp_source_switch")[1]) // 2
+    centre = trunk_x("outn") - STRIP // 2 + reach
+    switches = core.row("amp_source_switch", [(-centre, outward[::-1], ["source_off"] * fingers),
+                                              (centre, [{"outp": "outn", "srcp": "srcn"}[net] for net in outward],
+                                               ["source_off"] * fingers)],
+                        -1, [("outp", "outn")], [("source_off",)])
+    for net in ("srcp", "srcn"):
+        core.jumper(net, (sources.bottom + switches.top) // 2)
+
+    # diodes A and B and cross pair a and b (drains outn for A and a) in one array of unit fingers over
+    # two rows; each row is its own mirror image with outp and outn swapped, and the two rows together
+    # put each pair's centroids within a fifth of a finger pitch of each other. The gate buses face each
+    # other between the rows, a free track apart, and the vdd buses lie outermost, so that neither output
+    # couples more than the other to source_off above or to the capacitors below.
     assert size("amp_diode")[:2] == size("amp_cross")[:2]
     drain = {"A": "outn", "a": "outn", "B": "outp", "b": "outp"}
-    gate = {"A": "outn", "a": "outp", "B": "outp", "b": "outn", ".": "vdd"}
-    upper, lower = "aABbBbAa", "BAA.Bba"
-    diodes = core.row("amp_diode", [(0, ["vdd", "vdd", "outn", "vdd", "outp", "vdd", "outp", "vdd", "outn", "vdd", "vdd"],
-                                     ["vdd"] + [gate[unit] for unit in upper] + ["vdd"])],
-                      1, [("vdd",), ("outp",), ("outn",)], [("outp",), (), ("outn",)])
-    island = 2 * STRIP + size("amp_cross")[1]
-    end = (8 * STRIP + 7 * size("amp_cross")[1]) // 2 + 400 + island // 2
-    cross = core.row("amp_cross", [(-end, ["vdd", "vdd"], ["vdd"]),
-                                   (0, [drain[lower[0]], "vdd", drain[lower[1]], "vdd", "vdd", drain[lower[4]], "vdd",
-                                        drain[lower[6]]], [gate[unit] for unit in lower]),
-                                   (end, ["vdd", "vdd"], ["vdd"])],
-                     -1, [("outn",), ("outp",), ("vdd",)], [("outp",), (), ("outn",)])
-    core.shapes("lvtn").insert((diodes + cross).enlarged(250, 250))
-    core.end_block(1200)
+    gate = {"A": "outn", "a": "outp", "B": "outp", "b": "outn"}
+    upper, lower = "AAbbaaBB", "BBaABbAA"
+    assert (upper + lower).count("A") == SIZES["amp_diode"][3] and (upper + lower).count("a") == SIZES["amp_cross"][3]
+
+    def load_row(units):
+        strips = ["vdd", "vdd"]
+        for first, second in zip(units[::2], units[1::2]):
+            assert drain[first] == drain[second]
+            strips += [drain[first], "vdd"]
+        return [(0, strips + ["vdd"], ["vdd"] + [gate[unit] for unit in units] + ["vdd"])]
+
+    # narrow fingers take their buses beyond the ungated edge, where the last track is the outermost
+    narrow = size("amp_diode")[0] < 3 * TRACK
+
+    def outermost_vdd(tracks):
+        return tracks + [("vdd",)] if narrow else [("vdd",)] + tracks
+
+    loads = core.row("amp_diode", load_row(upper), -1, outermost_vdd([("outp",), ("outn",)]),
+                     [("outp",), (), ("outn",)], outside=narrow)
+    loads += core.row("amp_diode", load_row(lower), 1, outermost_vdd([("outn",), ("outp",)]),
+                      [("outn",), (), ("outp",)], outside=narrow)
+    core.shapes("lvtn").insert(loads.enlarged(250, 250))
+
+    # neutralising capacitors in the gap below, between the bitlines' and the outputs' trunks
+    side = snap(SIZES["amp_neutral"][2] * 1000)
+    gap = side + 2 * (PLATE + 300) - 2 * (RING + RING_MARGIN)
+    core.end_block(gap)
+    for bitline, output in (("bl", "outp"), ("blb", "outn")):
+        core.capacitor(bitline, output, core.cursor + gap // 2)
 
     # preamplifier input pair, ABBA over BAAB in units of two fingers around a drain
     core.block("vss", "p", ["hvi"])
@@ -360,10 +440,10 @@ def build():
             y = core.trunk(net, x * side)
             if net != "amp_tail":
                 core.label("met3", net, x * side, y)
-    for x, (left, right) in TAIL_TRUNKS.items():
-        for side, net in ((-1, left), (1, right))[:1 if x == 0 else 2]:
+    for x, net in SIDE_TRUNKS:
+        for side in (1,) if x == 0 else (-1, 1):
             core.trunk(net, x * side)
-    for net in ("pre_n", "eq", "nbias", "tail_en"):
+    for net in ("pre_n", "eq", "nbias", "tail_en", "pbias", "source_off"):
         y = next(y for name, y in core.buses if name == net)
         core.label("met2", net, 0, y)
     core.finish()

@@ -11,12 +11,15 @@ SIZES = {
     "amp_input": ("nfet_g5v0d10v5", 40.0, 1.0, 8),
     "amp_diode": ("pfet_01v8_lvt", 6.0, 0.7, 5),
     "amp_cross": ("pfet_01v8_lvt", 3.6, 0.7, 3),
-    "amp_source": ("pfet_01v8", 4.0, 2.0, 2),
-    "amp_source_switch": ("pfet_01v8", 1.0, 0.15, 1),
-    "amp_neutral": ("cap_mim_m3_1", 2.1, 2.1, 1),
-    "amp_tail": ("nfet_01v8", 15.0, 1.0, 4),
+    "amp_source": ("pfet_01v8", 14.0, 1.0, 8),
+    "amp_source_switch": ("pfet_01v8", 2.0, 0.15, 1),
+    "amp_source_cancel": ("pfet_01v8", 7.0, 1.0, 4),
+    "amp_source_on_p": ("pfet_01v8", 0.42, 0.15, 1),
+    "amp_source_on_n": ("nfet_01v8", 0.42, 0.15, 1),
+    "amp_neutral": ("cap_mim_m3_1", 3.0, 3.0, 1),
+    "amp_tail": ("nfet_01v8", 16.0, 1.0, 4),
     "amp_switch": ("nfet_01v8", 8.0, 0.15, 8),
-    "amp_cancel": ("nfet_01v8", 4.0, 1.0, 2),
+    "amp_cancel": ("nfet_01v8", 4.3, 1.0, 2),
     "amp_equaliser": ("nfet_03v3_nvt", 2.0, 0.5, 1),
     "latch_tail": ("nfet_01v8", 4.0, 0.15, 2),
     "latch_input": ("nfet_01v8_lvt", 14.0, 0.35, 4),
@@ -54,12 +57,15 @@ PLATE_SPACE = 1260    # MIM bottom plate to other met3, 1.2 um and a margin
 SHORT = {"outp", "outn", "amp_tail", "op_n", "on_n", "xp", "xn", "latch_tail"}
 
 # met3 trunks, mirrored about x = 0 (left net, right net); sae_g, the preamplifier tail and the
-# tail's source share the axis, one above the other. nbias and tail_en run on both sides in the tail's
-# block, below the outputs' trunks, and pbias and source_off in the loads' block, where xp and op_n
-# have ended.
+# tail's source share the axis, one above the other. The other trunks carry one net on both sides:
+# nbias and tail_en in the tail's block, source_on from the block above it, and source_off and pbias
+# from the loads down past the input pair, source_off where op_n has ended and pbias outside the
+# capacitors' keep-out. The bitlines' trunks lie between them, since side by side source_off's edges
+# would kick pbias through 4 fF.
 TRUNKS = {0: ("sae_g", "amp_tail"), 1400: ("outp", "outn"), 2600: ("xp", "xn"),
           3600: ("op_n", "on_n"), 4800: ("bl", "blb")}
-SIDE_TRUNKS = [(0, "foot"), (1400, "nbias"), (2600, "tail_en"), (2600, "source_off"), (3600, "pbias")]
+SIDE_TRUNKS = [(0, "foot"), (1400, "nbias"), (2600, "tail_en"), (2600, "source_on"), (3600, "source_off"),
+               (7600, "pbias")]
 
 
 def snap(value):
@@ -350,32 +356,41 @@ def build():
         core.shapes("lvtn").insert(inputs.enlarged(250, 250))
     bus = next(y for name, y in core.buses if name == "latch_tail")
     core.box("met1", -STRAP // 2, bus - 160, STRAP // 2, tail.bottom)
-    core.end_block(400)
 
-    # preamplifier loads: the current sources mirrored about the axis with dummies at the ends, their
-    # switches below them with each drain strip at the output's trunk, then the diode loads
+    # neutralising capacitors in the gap below, where only the outputs' and the bitlines' trunks pass
+    side = snap(SIZES["amp_neutral"][2] * 1000)
+    gap = side + 2 * (PLATE + 300) - 2 * (RING + RING_MARGIN)
+    core.end_block(gap)
+    for bitline, output in (("bl", "outp"), ("blb", "outn")):
+        core.capacitor(bitline, output, core.cursor + gap // 2)
+
+    # preamplifier loads: the current sources in two rows mirrored about the axis with dummies at the
+    # ends, their switches, then the diode loads. The two rows of sources face their ungated edges,
+    # where met1 joins each side's drain strips, and each switch's source strip lies under the innermost
+    # of them and reaches that join between the gates.
     core.block("vdd", "n")
-    fingers = SIZES["amp_source"][3]
-    assert fingers % 2 == 0
-    strips = ["vdd", "vdd"] + ["srcp", "vdd"] * (fingers // 2) + ["srcn", "vdd"] * (fingers // 2) + ["vdd"]
-    sources = core.row("amp_source", [(0, strips, ["vdd"] + ["pbias"] * 2 * fingers + ["vdd"])],
-                       1, [("vdd",)], [("pbias",)])
-    fingers = SIZES["amp_source_switch"][3]
-    outward = (["outp", "srcp"] * fingers)[:fingers + 1]
-    reach = (len(outward) * STRIP + fingers * size("amp_source_switch")[1]) // 2
-    centre = trunk_x("outn") - STRIP // 2 + reach
-    switches = core.row("amp_source_switch", [(-centre, outward[::-1], ["source_off"] * fingers),
-                                              (centre, [{"outp": "outn", "srcp": "srcn"}[net] for net in outward],
-                                               ["source_off"] * fingers)],
-                        -1, [("outp", "outn")], [("source_off",)])
-    for net in ("srcp", "srcn"):
-        core.jumper(net, (sources.bottom + switches.top) // 2)
+    assert SIZES["amp_source"][3] % 4 == 0
+    fingers = SIZES["amp_source"][3] // 4
+    strips = ["vdd", "vdd"] + ["sourcep", "vdd"] * fingers + ["sourcen", "vdd"] * fingers + ["vdd"]
+    gates = ["vdd"] + ["pbias"] * 4 * fingers + ["vdd"]
+    sources = core.row("amp_source", [(0, strips, gates)], 1, [("vdd",)], [("pbias",)])
+    join = sources.bottom - ENDCAP - ROW_GAP // 2
+    core.row("amp_source", [(0, strips, gates)], -1, [("vdd",)], [("pbias",)])
+    assert SIZES["amp_source_switch"][3] == 1
+    inner = max(x for x, _, _ in core.strips["sourcep"])
+    centre = inner + (2 * STRIP + size("amp_source_switch")[1]) // 2 - STRIP // 2
+    core.row("amp_source_switch", [(centre, ["sourcep", "outp"], ["source_off"]),
+                                   (-centre, ["outn", "sourcen"], ["source_off"])],
+             -1, [("outp", "outn")], [("source_off",)])
+    for net in ("sourcep", "sourcen"):
+        core.jumper(net, join)
 
     # diodes A and B and cross pair a and b (drains outn for A and a) in one array of unit fingers over
-    # two rows; each row is its own mirror image with outp and outn swapped, and the two rows together
-    # put each pair's centroids within a fifth of a finger pitch of each other. The gate buses face each
-    # other between the rows, a free track apart, and the vdd buses lie outermost, so that neither output
-    # couples more than the other to source_off above or to the capacitors below.
+    # two rows. Each row is its own mirror image with outp and outn swapped, and with five and three
+    # fingers the closest centroids that allows are a fifth of a pitch apart for the diodes and a third
+    # for the cross pair. The gate buses face each other between the rows, a free track apart, and the
+    # vdd buses lie outermost, so that neither output couples more than the other to source_off above
+    # or to the input pair's block below.
     assert size("amp_diode")[:2] == size("amp_cross")[:2]
     drain = {"A": "outn", "a": "outn", "B": "outp", "b": "outp"}
     gate = {"A": "outn", "a": "outp", "B": "outp", "b": "outn"}
@@ -400,13 +415,7 @@ def build():
     loads += core.row("amp_diode", load_row(lower), 1, outermost_vdd([("outn",), ("outp",)]),
                       [("outn",), (), ("outp",)], outside=narrow)
     core.shapes("lvtn").insert(loads.enlarged(250, 250))
-
-    # neutralising capacitors in the gap below, between the bitlines' and the outputs' trunks
-    side = snap(SIZES["amp_neutral"][2] * 1000)
-    gap = side + 2 * (PLATE + 300) - 2 * (RING + RING_MARGIN)
-    core.end_block(gap)
-    for bitline, output in (("bl", "outp"), ("blb", "outn")):
-        core.capacitor(bitline, output, core.cursor + gap // 2)
+    core.end_block(1200)
 
     # preamplifier input pair, ABBA over BAAB in units of two fingers around a drain
     core.block("vss", "p", ["hvi"])
@@ -421,10 +430,24 @@ def build():
         gates = [net for unit in order for net in units[unit][1]]
         core.row("amp_input", [(-dummy, ["vss", "vss"], ["vss"]), (0, strips, gates), (dummy, ["vss", "vss"], ["vss"])],
                  side, [("vss",), ("outp",), ("outn",), ("amp_tail",)], [("blb",), ("bl",)])
-    core.end_block(800)
+    # the n-well below must keep 0.825 um from this ring's thick-oxide tap
+    core.end_block(1100)
 
-    # preamplifier tail, its switch in the source and the cancelling device on nbias
+    # pbias's cancelling device and the pull-up of source_on, which drives it, kept out of the outputs'
+    # path; only pbias and source_off come down from the loads
+    core.block("vdd", "n")
+    fingers = SIZES["amp_source_cancel"][3]
+    core.row("amp_source_cancel", [(0, ["source_on"] * (fingers + 1), ["pbias"] * fingers)],
+             1, [("source_on",)], [("pbias",)])
+    core.row("amp_source_on_p", [(0, ["vdd", "source_on"], ["source_off"])],
+             1, [("source_on",), ("vdd",)], [("source_off",)], outside=True)
+    core.end_block(400)
+
+    # pull-down of source_on, then the preamplifier tail, its switch in the source and the cancelling
+    # device on nbias
     core.block("vss", "p")
+    core.row("amp_source_on_n", [(0, ["vss", "source_on"], ["source_off"])],
+             -1, [("source_on",), ("vss",)], [("source_off",)], outside=True)
     core.row("amp_tail", [(0, ["foot", "amp_tail", "foot", "amp_tail", "foot"], ["nbias"] * 4)],
              -1, [("amp_tail",), ("foot",)], [("nbias",)])
     core.row("amp_switch", [(0, ["vss", "foot"] * 4 + ["vss"], ["tail_en"] * 8)],

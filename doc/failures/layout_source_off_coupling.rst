@@ -1,9 +1,10 @@
 Coupling of source_off to one preamplifier output
 =================================================
 
-When the current sources and their switches were first drawn above the diode loads, the extraction
-gave 0.48 fF from outn to source_off against 0.22 fF from outp (`signoff run signoff/copsa_core.toml
---only drc,lvs,pex` on the work tree, DRC and LVS clean). source_off switches at every cycle, so the
+When the current sources and their switches were first drawn above the diode loads, on the
+provisional device list (sources of 4 um by 2 um, switches of 1 um), the extraction gave 0.48 fF from
+outn to source_off against 0.22 fF from outp (`signoff run signoff/copsa_core.toml --only
+drc,lvs,pex` on the work tree, DRC and LVS clean). source_off switches at every cycle, so the
 difference is a differential kick on the outputs.
 
 Cause: the switches' gate bus lay one track pitch from the upper load row's gate buses, whose

@@ -386,23 +386,37 @@ def build():
         core.jumper(net, join)
 
     # diodes A and B and cross pair a and b (drains outn for A and a) in one array of unit fingers over
-    # two rows. Each row is its own mirror image with outp and outn swapped, and with five and three
-    # fingers the closest centroids that allows are a fifth of a pitch apart for the diodes and a third
-    # for the cross pair. The gate buses face each other between the rows, a free track apart, and the
-    # vdd buses lie outermost, so that neither output couples more than the other to source_off above
-    # or to the input pair's block below.
+    # two rows, with dummies (.) where the counts need them. Each row is its own mirror image with outp
+    # and outn swapped, which puts each pair's units in both rows equally; along the rows the diodes'
+    # centroids are a fifth of a pitch apart and the cross pair's a third, the closest that mirror
+    # symmetry allows with odd counts. The gate buses face each other between the rows, a free track
+    # apart, and the vdd buses lie outermost, so that neither output couples more than the other to
+    # source_off above or to the input pair's block below.
     assert size("amp_diode")[:2] == size("amp_cross")[:2]
-    drain = {"A": "outn", "a": "outn", "B": "outp", "b": "outp"}
-    gate = {"A": "outn", "a": "outp", "B": "outp", "b": "outn"}
+    drain = {"A": "outn", "a": "outn", "B": "outp", "b": "outp", ".": "vdd"}
+    gate = {"A": "outn", "a": "outp", "B": "outp", "b": "outn", ".": "vdd"}
     upper, lower = "AAbbaaBB", "BBaABbAA"
     assert (upper + lower).count("A") == SIZES["amp_diode"][3] and (upper + lower).count("a") == SIZES["amp_cross"][3]
 
     def load_row(units):
-        strips = ["vdd", "vdd"]
-        for first, second in zip(units[::2], units[1::2]):
-            assert drain[first] == drain[second]
-            strips += [drain[first], "vdd"]
-        return [(0, strips + ["vdd"], ["vdd"] + [gate[unit] for unit in units] + ["vdd"])]
+        """vdd on the axis, then outwards each unit's drain and vdd in turn, a dummy between two vdd"""
+        middle = len(units) // 2
+        strips = {middle: "vdd"}
+        for step, side in ((1, units[middle:]), (-1, units[middle - 1::-1])):
+            index = middle
+            for unit in side:
+                net = drain[unit] if strips[index] == "vdd" else "vdd"
+                index += step
+                strips[index] = net
+        strips = [strips[index] for index in range(len(units) + 1)]
+        for unit, pair in zip(units, zip(strips, strips[1:])):
+            assert sorted(pair) == sorted(["vdd", drain[unit]])
+        gates = [gate[unit] for unit in units]
+        if strips[0] == "vdd":
+            return [(0, ["vdd"] + strips + ["vdd"], ["vdd"] + gates + ["vdd"])]
+        length = size("amp_diode")[1]
+        end = (len(strips) * STRIP + len(gates) * length) // 2 + 400 + STRIP + length // 2
+        return [(-end, ["vdd", "vdd"], ["vdd"]), (0, strips, gates), (end, ["vdd", "vdd"], ["vdd"])]
 
     # narrow fingers take their buses beyond the ungated edge, where the last track is the outermost
     narrow = size("amp_diode")[0] < 3 * TRACK

@@ -12,7 +12,7 @@ farthest track was outn. The load rows still had their gates facing outwards, as
 common-centroid array.
 
 Fix: the two load rows face their gate buses towards each other between the rows, and each row's
-vdd bus is its outermost, between the outputs' buses and source_off above or the capacitors below.
+vdd bus is its outermost, between the outputs' buses and whatever lies above or below the loads.
 The same run then gave 0.178 and 0.181 fF. outp and outn carried 18.14 and 18.40 fF of wiring. Most
 of the difference is the input pair's, whose ABBA rows couple outn 0.44 fF more to the tail and outp
 0.34 fF more to vss; the earlier load array had offset it with 0.19 fF more from outp to vdd.

@@ -58,14 +58,15 @@ SHORT = {"outp", "outn", "amp_tail", "op_n", "on_n", "xp", "xn", "latch_tail"}
 
 # met3 trunks, mirrored about x = 0 (left net, right net); sae_g, the preamplifier tail and the
 # tail's source share the axis, one above the other. The other trunks carry one net on both sides:
-# nbias and tail_en in the tail's block, source_on from the block above it, and source_off and pbias
-# from the loads down past the input pair, source_off where op_n has ended and pbias outside the
-# capacitors' keep-out. The bitlines' trunks lie between them, since side by side source_off's edges
-# would kick pbias through 4 fF.
+# nbias and tail_en in the tail's block, source_on from the block above it, and pbias and source_off
+# from the loads down past the input pair. pbias, which is static, takes the track where op_n has
+# ended and crosses the outputs' buses; source_off runs outside the bitlines' trunks, clear of the
+# outputs, and those trunks lie between the two, since side by side source_off's edges would kick
+# pbias through 4 fF.
 TRUNKS = {0: ("sae_g", "amp_tail"), 1400: ("outp", "outn"), 2600: ("xp", "xn"),
           3600: ("op_n", "on_n"), 4800: ("bl", "blb")}
-SIDE_TRUNKS = [(0, "foot"), (1400, "nbias"), (2600, "tail_en"), (2600, "source_on"), (3600, "source_off"),
-               (7600, "pbias")]
+SIDE_TRUNKS = [(0, "foot"), (1400, "nbias"), (2600, "tail_en"), (2600, "source_on"), (3600, "pbias"),
+               (7600, "source_off")]
 
 
 def snap(value):
@@ -364,34 +365,14 @@ def build():
     for bitline, output in (("bl", "outp"), ("blb", "outn")):
         core.capacitor(bitline, output, core.cursor + gap // 2)
 
-    # preamplifier loads: the current sources in two rows mirrored about the axis with dummies at the
-    # ends, their switches, then the diode loads. The two rows of sources face their ungated edges,
-    # where met1 joins each side's drain strips, and each switch's source strip lies under the innermost
-    # of them and reaches that join between the gates.
+    # preamplifier loads: diodes A and B and cross pair a and b (drains outn for A and a) in one array
+    # of unit fingers over two rows, with dummies (.) where the counts need them. Each row is its own
+    # mirror image with outp and outn swapped, which puts each pair's units in both rows equally; along
+    # the rows the diodes' centroids are a fifth of a pitch apart and the cross pair's a third, the
+    # closest that mirror symmetry allows with odd counts. The gate buses face each other between the
+    # rows, a free track apart, and the vdd buses lie outermost, so that neither output couples more
+    # than the other to the capacitors above or to source_off below.
     core.block("vdd", "n")
-    assert SIZES["amp_source"][3] % 4 == 0
-    fingers = SIZES["amp_source"][3] // 4
-    strips = ["vdd", "vdd"] + ["sourcep", "vdd"] * fingers + ["sourcen", "vdd"] * fingers + ["vdd"]
-    gates = ["vdd"] + ["pbias"] * 4 * fingers + ["vdd"]
-    sources = core.row("amp_source", [(0, strips, gates)], 1, [("vdd",)], [("pbias",)])
-    join = sources.bottom - ENDCAP - ROW_GAP // 2
-    core.row("amp_source", [(0, strips, gates)], -1, [("vdd",)], [("pbias",)])
-    assert SIZES["amp_source_switch"][3] == 1
-    inner = max(x for x, _, _ in core.strips["sourcep"])
-    centre = inner + (2 * STRIP + size("amp_source_switch")[1]) // 2 - STRIP // 2
-    core.row("amp_source_switch", [(centre, ["sourcep", "outp"], ["source_off"]),
-                                   (-centre, ["outn", "sourcen"], ["source_off"])],
-             -1, [("outp", "outn")], [("source_off",)])
-    for net in ("sourcep", "sourcen"):
-        core.jumper(net, join)
-
-    # diodes A and B and cross pair a and b (drains outn for A and a) in one array of unit fingers over
-    # two rows, with dummies (.) where the counts need them. Each row is its own mirror image with outp
-    # and outn swapped, which puts each pair's units in both rows equally; along the rows the diodes'
-    # centroids are a fifth of a pitch apart and the cross pair's a third, the closest that mirror
-    # symmetry allows with odd counts. The gate buses face each other between the rows, a free track
-    # apart, and the vdd buses lie outermost, so that neither output couples more than the other to
-    # source_off above or to the input pair's block below.
     assert size("amp_diode")[:2] == size("amp_cross")[:2]
     drain = {"A": "outn", "a": "outn", "B": "outp", "b": "outp", ".": "vdd"}
     gate = {"A": "outn", "a": "outp", "B": "outp", "b": "outn", ".": "vdd"}
@@ -429,6 +410,27 @@ def build():
     loads += core.row("amp_diode", load_row(lower), 1, outermost_vdd([("outn",), ("outp",)]),
                       [("outn",), (), ("outp",)], outside=narrow)
     core.shapes("lvtn").insert(loads.enlarged(250, 250))
+
+    # the current sources in two rows mirrored about the axis with dummies at the ends, and their
+    # switches above them. The two rows of sources face their ungated edges, where met1 joins each
+    # side's drain strips, and each switch's source strip lies over the innermost of them and reaches
+    # that join between the gates.
+    assert SIZES["amp_source_switch"][3] == 1
+    inner = -(STRIP + size("amp_source")[1])
+    centre = inner + (2 * STRIP + size("amp_source_switch")[1]) // 2 - STRIP // 2
+    core.row("amp_source_switch", [(centre, ["sourcep", "outp"], ["source_off"]),
+                                   (-centre, ["outn", "sourcen"], ["source_off"])],
+             1, [("outp", "outn")], [("source_off",)])
+    assert SIZES["amp_source"][3] % 4 == 0
+    fingers = SIZES["amp_source"][3] // 4
+    strips = ["vdd", "vdd"] + ["sourcep", "vdd"] * fingers + ["sourcen", "vdd"] * fingers + ["vdd"]
+    gates = ["vdd"] + ["pbias"] * 4 * fingers + ["vdd"]
+    sources = core.row("amp_source", [(0, strips, gates)], 1, [("vdd",)], [("pbias",)])
+    join = sources.bottom - ENDCAP - ROW_GAP // 2
+    core.row("amp_source", [(0, strips, gates)], -1, [("vdd",)], [("pbias",)])
+    assert inner == max(x for x, _, _ in core.strips["sourcep"])
+    for net in ("sourcep", "sourcen"):
+        core.jumper(net, join)
     core.end_block(1200)
 
     # preamplifier input pair, ABBA over BAAB in units of two fingers around a drain

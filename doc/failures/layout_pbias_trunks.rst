@@ -20,7 +20,9 @@ drives its source and drain (source_on) from source_off. Each arrangement below 
    ran within 1.2 um of a capacitor's bottom plate (capm.2b_a) once the capacitors sat above the loads.
 
 Fix: the capacitors sit in the gap between the latch and the loads, which only the outputs' and the
-bitlines' trunks cross, the gap below the input pair is 1.1 um, and source_off runs at 3.6 um and
-pbias at 7.6 um on both sides with the bitlines' trunks between them. DRC and LVS are clean. pbias
-carries 27.2 fF and source_off 15.8 fF, 0.5 fF between them, and outp and outn 19.97 and 20.24 fF,
-of which 1.44 and 1.49 fF is source_off where it crosses the outputs' buses.
+bitlines' trunks cross, the gap below the input pair is 1.1 um, and the loads' block puts the diode
+array first and the sources last, nearest the trunks' way down. pbias runs at 3.6 um and source_off at
+7.6 um on both sides, with the bitlines' trunks between them. DRC and LVS are clean. pbias carries
+22.4 fF, source_off 15.7 fF and source_on 6.3 fF, 0.38 fF of it between pbias and source_off. outp and
+outn carry 19.74 and 20.04 fF, of which 1.23 and 1.28 fF is pbias where it crosses the outputs' buses
+and 0.16 fF source_off.

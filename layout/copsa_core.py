@@ -9,17 +9,17 @@ SIZES = {
     "pre_bitline": ("pfet_01v8", 4.0, 0.15, 2),
     "pre_equaliser": ("pfet_01v8", 2.0, 0.15, 1),
     "amp_input": ("nfet_g5v0d10v5", 40.0, 1.0, 8),
-    "amp_diode": ("pfet_01v8_lvt", 6.0, 0.7, 5),
-    "amp_cross": ("pfet_01v8_lvt", 3.6, 0.7, 3),
-    "amp_source": ("pfet_01v8", 14.0, 1.0, 8),
+    "amp_diode": ("pfet_01v8_lvt", 9.1, 0.7, 7),
+    "amp_cross": ("pfet_01v8_lvt", 5.2, 0.7, 4),
+    "amp_source": ("pfet_01v8", 16.8, 1.0, 8),
     "amp_source_switch": ("pfet_01v8", 2.0, 0.15, 1),
-    "amp_source_cancel": ("pfet_01v8", 7.0, 1.0, 4),
-    "amp_source_on_p": ("pfet_01v8", 0.42, 0.15, 1),
-    "amp_source_on_n": ("nfet_01v8", 0.42, 0.15, 1),
+    "amp_source_cancel": ("pfet_01v8", 8.4, 1.0, 4),
+    "amp_source_on_p": ("pfet_01v8", 2.0, 0.15, 1),
+    "amp_source_on_n": ("nfet_01v8", 1.0, 0.15, 1),
     "amp_neutral": ("cap_mim_m3_1", 3.0, 3.0, 1),
     "amp_tail": ("nfet_01v8", 16.0, 1.0, 4),
     "amp_switch": ("nfet_01v8", 8.0, 0.15, 8),
-    "amp_cancel": ("nfet_01v8", 4.3, 1.0, 2),
+    "amp_cancel": ("nfet_01v8", 5.6, 1.0, 2),
     "amp_equaliser": ("nfet_03v3_nvt", 2.0, 0.5, 1),
     "latch_tail": ("nfet_01v8", 4.0, 0.15, 2),
     "latch_input": ("nfet_01v8_lvt", 14.0, 0.35, 4),
@@ -367,16 +367,18 @@ def build():
 
     # preamplifier loads: diodes A and B and cross pair a and b (drains outn for A and a) in one array
     # of unit fingers over two rows, with dummies (.) where the counts need them. Each row is its own
-    # mirror image with outp and outn swapped, which puts each pair's units in both rows equally; along
-    # the rows the diodes' centroids are a fifth of a pitch apart and the cross pair's a third, the
-    # closest that mirror symmetry allows with odd counts. The gate buses face each other between the
-    # rows, a free track apart, and the vdd buses lie outermost, so that neither output couples more
-    # than the other to the capacitors above or to source_off below.
+    # mirror image with outp and outn swapped, which puts each pair's units in both rows equally. Along
+    # the rows the cross pair's centroids coincide and the diodes' lie 0.43 of a pitch apart, the
+    # closest that mirror symmetry allows with seven fingers in rows no wider than the input pair's.
+    # The gate buses face each other between the rows, a free track apart, and the vdd buses lie
+    # outermost, so that neither output couples more than the other to the capacitors above or to
+    # source_off below. Of the four orders of the outputs' buses tried, this one leaves their wiring
+    # within 0.5% of each other, since the rows' buses are of unequal length.
     core.block("vdd", "n")
     assert size("amp_diode")[:2] == size("amp_cross")[:2]
     drain = {"A": "outn", "a": "outn", "B": "outp", "b": "outp", ".": "vdd"}
     gate = {"A": "outn", "a": "outp", "B": "outp", "b": "outn", ".": "vdd"}
-    upper, lower = "AAbbaaBB", "BBaABbAA"
+    upper, lower = "AAaaBBAAbbBB", "BbbBBAAaaA"
     assert (upper + lower).count("A") == SIZES["amp_diode"][3] and (upper + lower).count("a") == SIZES["amp_cross"][3]
 
     def load_row(units):
@@ -405,9 +407,9 @@ def build():
     def outermost_vdd(tracks):
         return tracks + [("vdd",)] if narrow else [("vdd",)] + tracks
 
-    loads = core.row("amp_diode", load_row(upper), -1, outermost_vdd([("outp",), ("outn",)]),
+    loads = core.row("amp_diode", load_row(upper), -1, outermost_vdd([("outn",), ("outp",)]),
                      [("outp",), (), ("outn",)], outside=narrow)
-    loads += core.row("amp_diode", load_row(lower), 1, outermost_vdd([("outn",), ("outp",)]),
+    loads += core.row("amp_diode", load_row(lower), 1, outermost_vdd([("outp",), ("outn",)]),
                       [("outn",), (), ("outp",)], outside=narrow)
     core.shapes("lvtn").insert(loads.enlarged(250, 250))
 

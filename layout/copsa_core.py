@@ -142,7 +142,8 @@ class Core:
             edge = bottom if gate_side > 0 else top
             sd_y = [edge - gate_side * (400 + i * TRACK) for i in range(len(sd_tracks))]
         else:
-            sd_y = [bottom + snap(width * (i + 0.5) / len(sd_tracks)) for i in range(len(sd_tracks))]
+            spacing = max(TRACK, width / len(sd_tracks))
+            sd_y = [bottom + snap(width / 2 + (i - (len(sd_tracks) - 1) / 2) * spacing) for i in range(len(sd_tracks))]
             if gate_side < 0:
                 sd_y.reverse()
         gate_edge = top if gate_side > 0 else bottom
@@ -402,14 +403,14 @@ def build():
         return [(-end, ["vdd", "vdd"], ["vdd"]), (0, strips, gates), (end, ["vdd", "vdd"], ["vdd"])]
 
     # narrow fingers take their buses beyond the ungated edge, where the last track is the outermost
-    narrow = size("amp_diode")[0] < 3 * TRACK
+    narrow = size("amp_diode")[0] < 2 * TRACK + BUS
 
     def outermost_vdd(tracks):
         return tracks + [("vdd",)] if narrow else [("vdd",)] + tracks
 
-    loads = core.row("amp_diode", load_row(upper), -1, outermost_vdd([("outn",), ("outp",)]),
+    loads = core.row("amp_diode", load_row(upper), -1, outermost_vdd([("outp",), ("outn",)]),
                      [("outp",), (), ("outn",)], outside=narrow)
-    loads += core.row("amp_diode", load_row(lower), 1, outermost_vdd([("outp",), ("outn",)]),
+    loads += core.row("amp_diode", load_row(lower), 1, outermost_vdd([("outn",), ("outp",)]),
                       [("outn",), (), ("outp",)], outside=narrow)
     core.shapes("lvtn").insert(loads.enlarged(250, 250))
 

@@ -10,5 +10,7 @@ Cause: each row is its own mirror image, but the outputs' buses of a row lie on 
 middle one also faces the row's vdd bus. The two rows had outn and then outp in the middle, and their
 buses are of unequal length, so the two did not cancel.
 
-Fix: the outputs' buses take the other order in both rows; of the four orders tried (sharing one
-track in the ten-unit row among them) this one gave the closest pair, 23.79 and 23.68 fF.
+Fix: three tracks at the bus pitch fit over a 1.3 um finger, so the rows keep their outputs' buses
+over the diffusion, and of the four orders tried there the one with outp nearest the upper row's
+ungated edge and outn nearest the lower row's gave 23.46 and 23.37 fF (outside the rows, the best
+order had given 23.79 and 23.68 fF).

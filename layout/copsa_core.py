@@ -368,13 +368,10 @@ def build():
 
     # preamplifier loads: diodes A and B and cross pair a and b (drains outn for A and a) in one array
     # of unit fingers over two rows, with dummies (.) where the counts need them. Each row is its own
-    # mirror image with outp and outn swapped, which puts each pair's units in both rows equally. Along
-    # the rows the cross pair's centroids coincide and the diodes' lie 0.43 of a pitch apart, the
-    # closest that mirror symmetry allows with seven fingers in rows no wider than the input pair's.
-    # The gate buses face each other between the rows, a free track apart, and the vdd buses lie
-    # outermost, so that neither output couples more than the other to the capacitors above or to
-    # source_off below. Of the four orders of the outputs' buses tried, this one leaves their wiring
-    # within 0.5% of each other, since the rows' buses are of unequal length.
+    # mirror image with outp and outn swapped. Along the rows the cross pair's centroids coincide and the
+    # diodes' lie 0.43 of a pitch apart, the closest that mirror symmetry allows with seven fingers
+    # within the input pair's width. The gate buses face each other between the rows, the vdd buses lie
+    # outermost, and the outputs' buses take the order that left their wiring closest.
     core.block("vdd", "n")
     assert size("amp_diode")[:2] == size("amp_cross")[:2]
     drain = {"A": "outn", "a": "outn", "B": "outp", "b": "outp", ".": "vdd"}

@@ -16,8 +16,8 @@ xxn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.7 ad=1.508 as=1.508 
 xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.7 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as above
 
 * load current sources, about 60% of each side's current, off with the tail
-xsn sourcen pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.7 nf=8 ad=3.41 as=4.26 pd=4.64 ps=7.76 $ eight fingers of 1.47 um, each the reference in copsa_bias; W/L 16.8 for a Vdsat near 0.2 V at 23 uA; L = 0.7 halves the charge that the switches kick into pbias against L = 1
-xsp sourcep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.7 nf=8 ad=3.41 as=4.26 pd=4.64 ps=7.76 $ as above
+xsn sourcen pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 nf=8 ad=4.87 as=6.09 pd=4.64 ps=9.98 $ eight fingers of 2.1 um, each the reference in copsa_bias; W/L 16.8 for a Vdsat near 0.2 V at 23 uA; at L = 0.7 their gds took the gain at ff to 6.4
+xsp sourcep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 nf=8 ad=4.87 as=6.09 pd=4.64 ps=9.98 $ as above
 xsswn outn source_off sourcen vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=0.29 $ small, since its drain is on the output and its gate is charged every cycle; 50 mV at fs, a cascode at ss and sf
 xsswp outp source_off sourcep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=0.29 $ as above
 
@@ -26,7 +26,7 @@ xsswp outp source_off sourcep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 * channel forms while the sources are on and gives and takes the same charge at the same edges.
 xsoninvp source_on source_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ forms the cancelling channel within 0.1 ns, as fast as the sources leave triode
 xsoninvn source_on source_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pmos
-xpcancel source_on pbias source_on vdd sky130_fd_pr__pfet_01v8 w=5.88 l=0.7 nf=4 ad=1.71 as=2.56 pd=2.32 ps=6.3 $ a quarter of the sources' gate area, from the nbias bench; their L and finger width, so that the threshold tracks
+xpcancel source_on pbias source_on vdd sky130_fd_pr__pfet_01v8 w=8.4 l=1 nf=4 ad=2.44 as=3.65 pd=2.32 ps=7.54 $ a quarter of the sources' gate area, from the nbias bench; their L and finger width, so that the threshold tracks
 
 * tail
 xtail tail nbias foot vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 75 uA at tt with the switch's drop, against the 2.15 um bias diode

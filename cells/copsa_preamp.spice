@@ -18,8 +18,8 @@ xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.7 ad=1.508 as=1.508 
 * load current sources, about 60% of each side's current, off with the tail
 xsn sourcen pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 nf=8 ad=4.87 as=6.09 pd=4.64 ps=9.98 $ eight fingers of 2.1 um, each the reference in copsa_bias; W/L 16.8 for a Vdsat near 0.2 V at 23 uA; at L = 0.7 their gds took the gain at ff to 6.4
 xsp sourcep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 nf=8 ad=4.87 as=6.09 pd=4.64 ps=9.98 $ as above
-xsswn outn source_off sourcen vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=0.29 $ small, since its drain is on the output and its gate is charged every cycle; 50 mV at fs, a cascode at ss and sf
-xsswp outp source_off sourcep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=0.29 $ as above
+xsswn outn source_off sourcen vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.58 $ small, since its drain is on the output; at 1 um it left the source 11 mV above Vdsat at ff; a cascode at ss and sf
+xsswp outp source_off sourcep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.58 $ as above
 
 * charge cancellation on pbias. A source whose switch opens falls into triode and draws channel charge
 * from pbias, and gives it back when the switch closes, which moved pbias by 50 to 70 mV. This device's

@@ -12,7 +12,7 @@ SIZES = {
     "amp_diode": ("pfet_01v8_lvt", 9.1, 0.7, 7),
     "amp_cross": ("pfet_01v8_lvt", 5.2, 0.7, 4),
     "amp_source": ("pfet_01v8", 16.8, 1.0, 8),
-    "amp_source_switch": ("pfet_01v8", 1.0, 0.15, 1),
+    "amp_source_switch": ("pfet_01v8", 2.0, 0.15, 1),
     "amp_source_cancel": ("pfet_01v8", 8.4, 1.0, 4),
     "amp_source_on_p": ("pfet_01v8", 2.0, 0.15, 1),
     "amp_source_on_n": ("nfet_01v8", 1.0, 0.15, 1),

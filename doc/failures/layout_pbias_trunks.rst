@@ -1,8 +1,9 @@
 Placement of pbias's cancelling device and the source_on inverter
 =================================================================
 
-The frozen preamplifier added a cancelling device on pbias (xpcancel) and a minimum inverter that
-drives its source and drain (source_on) from source_off. Each arrangement below was run with
+The revised preamplifier added a cancelling device on pbias (xpcancel) and an inverter that drives
+its source and drain (source_on) from source_off. Each arrangement below was drawn on the first
+frozen device list (sources of 14 um in fingers of 1.75 um, a minimum inverter) and run with
 `signoff run signoff/copsa_core.toml --only drc,lvs,pex` on the work tree.
 
 1. The cancelling device and the inverter's pull-up in the loads' n-well, the pull-down in the tail's

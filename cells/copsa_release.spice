@@ -1,4 +1,4 @@
-.subckt copsa_release evaluate nbias pd_bias eq tail_en vdd vss
+.subckt copsa_release evaluate nbias pd_bias eq tail_en source_off vdd vss
 * equaliser release
 * ramp_eq is held at vdd while evaluate is low and falls at a current mirrored from nbias once it
 * rises. The detector's regular pmos trips later at 1.62 V and cold, where it has the least gate
@@ -38,6 +38,24 @@ xtailp1 tail_en evaluate_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xtailp2 tail_en tail_wait vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtailn1 tail_en tail_wait tail_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtailn2 tail_stack evaluate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+
+* load source return
+* late falls at a current mirrored from nbias once tail_on rises, so the sources come back about 1.2 ns
+* after the tail, once the outputs have slewed down on the whole tail current.
+xlatep late tail_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xlaten late tail_on sink_late vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xlatesource sink_late nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 2.8 uA
+xlatecap vss late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the gate below, sets the 1.2 ns
+
+* source_on = not((evaluate_n and late) or pd_bias), source_off its inverse
+xsrcp1 source_pstack pd_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum pair in series
+xsrcp2 source_on evaluate_n source_pstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+xsrcp3 source_on late source_pstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+xsrcn1 source_on pd_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsrcn2 source_on evaluate_n source_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsrcn3 source_nstack late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xsrcoffp source_off source_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the two source switches' gates and their wire
+xsrcoffn source_off source_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
 
 * power-down
 * nbias is clamped to vss there, so the sources are off and these nodes would float. evaluate is

@@ -15,7 +15,7 @@ from copsa import budget  # noqa: E402
 from copsa.budget import BudgetError  # noqa: E402
 
 CELLS = """
-.subckt copsa_preamp bl blb outp outn eq nbias tail_en vdd vss
+.subckt copsa_preamp bl blb outp outn eq nbias tail_en pbias source_off vdd vss
 * input pair
 xin1 outn bl tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
 xin2 outp blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
@@ -358,7 +358,7 @@ def test_fixtures_are_inlined_with_the_root(tmp_path):
 def test_the_decks_hold_the_project_fixtures():
     cells = budget.subcircuits(CELLS)
     preamp = budget.preamp_deck(Path("/h.spice"), Path("/n.spice"), cells["copsa_preamp"])
-    assert "xamp bl blb outp outn eq nbias tail_en vdd vss copsa_preamp" in preamp
+    assert "xamp bl blb outp outn eq nbias tail_en pbias source_off vdd vss copsa_preamp" in preamp
     assert "$ROOT" not in preamp and ".include /n.spice" in preamp
     assert "alter @m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $&delvto_low" in preamp
     latch = budget.latch_deck(Path("/h.spice"), Path("/n.spice"), cells["copsa_latch"])

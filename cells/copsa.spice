@@ -1,7 +1,7 @@
 .subckt copsa vdd vss bl blb clk sae pd iref q ready
 xwake clk sae pd bias_ok pre_n evaluate sae_g force pd_bias ready vdd vss copsa_wake
 xbias iref nbias pbias bias_ok pd_bias vdd vss copsa_bias
-xrelease evaluate nbias pd_bias eq tail_en source_off vdd vss copsa_release
+xrelease evaluate nbias pd_bias op_n on_n eq tail_en source_off vdd vss copsa_release
 xcore bl blb pre_n eq nbias tail_en pbias source_off sae_g op_n on_n vdd vss copsa_core
 xsr op_n on_n force q vdd vss copsa_srlatch
 

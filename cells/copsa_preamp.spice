@@ -16,9 +16,9 @@ xxn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.7 ad=1.508 as=1.508 
 xxp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.7 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ as above
 
 * load current sources, about 60% of each side's current, off with the tail
-xsn sourcen pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 nf=8 ad=4.87 as=6.09 pd=4.64 ps=9.98 $ eight fingers of 2.1 um, each the reference in copsa_bias; W/L 16.8 for a Vdsat near 0.2 V at 23 uA
+xsn sourcen pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 nf=8 ad=4.87 as=6.09 pd=4.64 ps=9.98 $ eight fingers of 2.1 um, each the reference in copsa_bias; W/L 16.8 for a Vdsat near 0.2 V at 23 uA; at L = 0.7 their gds took the gain at ff to 6.4
 xsp sourcep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 nf=8 ad=4.87 as=6.09 pd=4.64 ps=9.98 $ as above
-xsswn outn source_off sourcen vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.58 $ small, since its drain is on the output; a cascode at ss and sf, where the outputs sit low
+xsswn outn source_off sourcen vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.58 $ small, since its drain is on the output; at 1 um it left the source 11 mV above Vdsat at ff; a cascode at ss and sf
 xsswp outp source_off sourcep vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.58 $ as above
 
 * charge cancellation on pbias. A source whose switch opens falls into triode and draws channel charge
@@ -35,7 +35,7 @@ xswitch foot tail_en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 * charge cancellation on nbias. The tail's gate gives charge back to nbias as the switch opens and
 * takes it again as it closes, which left nbias 7 mV low at the release. This device's channel forms
 * while tail_en is low and takes and returns the same charge at the same edges.
-xcancel tail_en nbias tail_en vss sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ a third of the tail's gate area, from the nbias bench at every corner; the tail's L, so that its threshold tracks
+xcancel tail_en nbias tail_en vss sky130_fd_pr__nfet_01v8 w=6.2 l=1 ad=1.798 as=1.798 pd=12.98 ps=12.98 $ about 0.4 of the tail's gate area, from the nbias bench at every corner with the tail off from the latch's decision; the tail's L, so that its threshold tracks
 
 * neutralisation
 xneup outp bl sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, the input device's gate-drain capacitance at tt; the met3 plate, the larger parasitic, on the bitline, where it costs less than on the output

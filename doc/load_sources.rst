@@ -91,15 +91,15 @@ results are from the final schematic, 30 mismatch samples where a row asks for t
    * - output capacitance a side, differential, 100 MHz (fF)
      - 129 to 162
      - 120 to 131
-     - RESULT_COUT
+     - 125 to 142 at ff and fs, 106 to 170 at tt, ss and sf
    * - gm_in/C (per ns), worst corner
      - 3.0 (fs)
      - 3.2 (fs)
-     - RESULT_GMC
+     - 2.88 (fs)
    * - gain at t_sae, ff and fs, schematic core
      - 3.23, 3.20
      - 3.61, 3.37
-     - RESULT_GTSAE
+     - 3.45, 3.23 (least of 30)
    * - offset, ff (mV)
      - 4.63 (extracted, 30 samples)
      - 3.8 (matched pairs, clocked sensitivity of 1.53)
@@ -107,27 +107,30 @@ results are from the final schematic, 30 mismatch samples where a row asks for t
    * - input pair headroom at the decision, sf (V)
      - 0.025
      - 0.064
-     - RESULT_HEADROOM
+     - 0.059 (least of 30)
    * - bitline load in differential mode (fF)
      - 242 to 432
      - 88 to 128, 279 at sf
-     - RESULT_CIN
+     - 26 to 184, 178 to 410 at sf
 
 The offset estimate takes each pair's threshold sigma from the kit's constants, refers the loads and
 sources by their gm over gm_in at the operating point (2.33 mV at ff without the latch), scales the
 preamplifier's terms by the clocked sensitivity of the input pair measured on the design before the
 sources (1.53 V per V at ff), and adds the latch's sigma over the gain at t_sae in quadrature.
 
-The output capacitance fell less than the loads' share of it. The diode and cross-coupled pair are
-kept at a lower current density than before, because at the old density the input pair's headroom
-through the latch's decision at sf fell to 0.034 V (the sources carry the common mode as a current,
-so the outputs' common-mode conductance is the loads' alone), and the MIM capacitors add about 10 fF
-to each output in differential mode.
+At ff and fs the output capacitance did not fall, and the gain at t_sae rose only through the
+restored tail current and the higher DC gain. The diode and cross-coupled pair are kept at a lower
+current density than before, because at the old density the input pair's headroom through the
+latch's decision at sf fell to 0.034 V (the sources carry the common mode as a current, so the
+outputs' common-mode conductance is the loads' alone). The MIM capacitors add about 10 fF to each
+output in differential mode, and the sources' drains a few more through their switches. The wide
+spread of the figure at tt, ss and sf comes with the mismatch's shift of the outputs, which moves
+the input device's gate-drain capacitance.
 
 Limits
 ------
 
 The bitline's differential load is not cancelled at sf: the thick-oxide pair's gate-drain capacitance
-rises from 19 to 21 fF at tt, ff and fs to about 45 fF at sf, where its Vds is 0.2 V, so RESULT_SF
+rises from 19 to 21 fF at tt, ff and fs to about 45 fF at sf, where its Vds is 0.2 V, so 29 of the 30
 samples at sf stay over the 200 fF of row cin_diff_ff. A capacitor large enough for sf would leave
 the load negative at the other corners.

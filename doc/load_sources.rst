@@ -103,7 +103,7 @@ results are from the final schematic, 30 mismatch samples where a row asks for t
    * - offset, ff (mV)
      - 4.63 (extracted, 30 samples)
      - 3.8 (matched pairs, clocked sensitivity of 1.53)
-     - RESULT_OFFSET
+     - 3.24 (30 samples)
    * - input pair headroom at the decision, sf (V)
      - 0.025
      - 0.064

@@ -3,12 +3,8 @@ Copsa supply current reading alternating data at 100 MHz
 .include $ROOT/benches/fixtures/reads_1010.spice
 vpd pd_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
-* a read counts from the first cycle whose clk rise finds ready high; in the cycle in which ready rises
-* the wordline was still blocked
-xcheck clk ready vss vss vbench vbench ready_at_rise sky130_fd_sc_hd__dfxtp_1
-
 .control
-save vdd#branch vbl_col#branch vblb_col#branch vdd clk q expect ready ready_at_rise
+save vdd#branch vbl_col#branch vblb_col#branch vdd clk q expect ready
 tran 20p 250n
 meas tran iavg avg vdd#branch from=85n to=245n
 let idd_ua = -1e6*iavg
@@ -20,7 +16,7 @@ meas tran irestore avg icol from=85n to=245n
 let restore_ua = 1e6*irestore
 echo "restore_ua = $&restore_ua"
 
-let check = v(ready_at_rise)
+let check = ready
 set wr_singlescale
 set wr_vecnames
 wrdata reads.txt v(vdd) v(clk) v(q) v(expect) check

@@ -1,4 +1,4 @@
-Copsa nbias, pbias and the release delay in 100 MHz steady state against their static values
+Copsa nbias and the release delay in 100 MHz steady state against their static values
 .include $ROOT/cells/copsa_core.spice
 .include $ROOT/column/copsa_column.spice
 .include $ROOT/benches/fixtures/supplies.spice
@@ -20,17 +20,15 @@ xcol bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddc vss copsa_column
 * sense path, bias and output latch
 vpd pd_bias 0 0
 .include $ROOT/benches/fixtures/bias_latch.spice
-xcore bl blb pre_n eq nbias tail_en pbias source_off sae_g op_n on_n vdd vss copsa_core
+xcore bl blb pre_n eq nbias tail_en sae_g op_n on_n vdd vss copsa_core
 
 .control
-save vdd clk nbias pbias eq xcore.outp xcore.outn
+save vdd clk nbias eq xcore.outp xcore.outn
 let nbias_error_pct = 0
-let pbias_error_pct = 0
 let release_error_pct = 0
 let outcm_error_mv = 0
 let gain_tsae_vv = 0
 let static_nbias = 0
-let static_pbias = 0
 let vddv = 0
 let half = 0
 let t_rise = 0
@@ -43,7 +41,6 @@ op
 let vddv = v(vdd)
 let half = vddv/2
 let static_nbias = v(nbias)
-let static_pbias = v(pbias)
 
 * nbias repeats from cycle to cycle within 0.1 mV from the third cycle on, so the fifth is judged
 let t_rise = 41n
@@ -61,27 +58,19 @@ meas tran cm_first find cm at=1n
 meas tran cm_last find cm at=$&t_rise
 meas tran nb_release find v(nbias) at=eq_last
 meas tran nb_sae find v(nbias) at=$&t_sae
-meas tran pb_release find v(pbias) at=eq_last
-meas tran pb_sae find v(pbias) at=$&t_sae
 meas tran out_last find out at=$&t_sae
 meas tran out_prev find out at=$&t_prev
 let release_first_ns = 1e9*(eq_first - clk_first)
 let release_last_ns = 1e9*(eq_last - clk_last)
 let release_error_pct = 100*abs(release_last_ns - release_first_ns)/release_first_ns
 let nbias_error_pct = 100*max(abs(nb_release - static_nbias), abs(nb_sae - static_nbias))/static_nbias
-
-* pbias against the sources' gate drive, vdd less pbias
-let pbias_error_pct = 100*max(abs(pb_release - static_pbias), abs(pb_sae - static_pbias))/(vddv - static_pbias)
-
 let outcm_error_mv = 1000*abs(cm_last - cm_first)
 let gain_tsae_vv = abs(out_last - out_prev)/(2*0.01)
 
 echo "static_nbias_v = $&static_nbias"
-echo "static_pbias_v = $&static_pbias"
 echo "release_first_ns = $&release_first_ns"
 echo "release_last_ns = $&release_last_ns"
 echo "nbias_error_pct = $&nbias_error_pct"
-echo "pbias_error_pct = $&pbias_error_pct"
 echo "release_error_pct = $&release_error_pct"
 echo "outcm_error_mv = $&outcm_error_mv"
 echo "gain_tsae_vv = $&gain_tsae_vv"

@@ -3,8 +3,8 @@ Copsa supply current in power-down with clk and sae running at 100 MHz
 .include $ROOT/benches/fixtures/reads_1010.spice
 vpd pd_src 0 {vdd}
 
-* long power-down: bitlines and nbias have leaked to 0 V, pbias is held at vdd
-.ic v(bl)=0 v(blb)=0 v(xdut.nbias)=0 v(xdut.pbias)={vdd}
+* long power-down: bitlines and nbias have leaked to 0 V
+.ic v(bl)=0 v(blb)=0 v(xdut.nbias)=0
 
 .control
 save vdd#branch

@@ -4,11 +4,11 @@ Copsa wake-up from a long power-down, released just before and just after a clk 
 .param trel=44.7n
 vpd pd_src 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
 
-* long power-down: bitlines and nbias have leaked to 0 V, pbias is held at vdd
-.ic v(bl)=0 v(blb)=0 v(xdut.nbias)=0 v(xdut.pbias)={vdd}
+* long power-down: bitlines and nbias have leaked to 0 V
+.ic v(bl)=0 v(blb)=0 v(xdut.nbias)=0
 
 .control
-save vdd clk pd q expect ready bl blb xdut.nbias xdut.pbias
+save vdd clk pd q expect ready bl blb xdut.nbias
 set wr_singlescale
 set wr_vecnames
 
@@ -23,11 +23,10 @@ foreach release 44.7n 45.3n
   alter @vpd[pwl] = release_pd
   tran 50p 320n
   let nbias = v(xdut.nbias)
-  let pbias = v(xdut.pbias)
   if $release eq 44.7n
-    wrdata wake_before.txt v(vdd) v(clk) v(pd) v(q) v(expect) v(ready) nbias pbias v(bl) v(blb)
+    wrdata wake_before.txt v(vdd) v(clk) v(pd) v(q) v(expect) v(ready) nbias v(bl) v(blb)
   else
-    wrdata wake_after.txt v(vdd) v(clk) v(pd) v(q) v(expect) v(ready) nbias pbias v(bl) v(blb)
+    wrdata wake_after.txt v(vdd) v(clk) v(pd) v(q) v(expect) v(ready) nbias v(bl) v(blb)
   end
 end
 .endc

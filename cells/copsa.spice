@@ -1,13 +1,12 @@
 .subckt copsa vdd vss bl blb clk sae pd iref q ready
 xwake clk sae pd bias_ok pre_n evaluate sae_g force pd_bias ready vdd vss copsa_wake
-xbias iref nbias pbias bias_ok pd_bias vdd vss copsa_bias
-xrelease evaluate nbias pd_bias op_n on_n eq tail_en source_off vdd vss copsa_release
-xcore bl blb pre_n eq nbias tail_en pbias source_off sae_g op_n on_n vdd vss copsa_core
+xbias iref nbias bias_ok pd_bias vdd vss copsa_bias
+xrelease evaluate nbias pd_bias eq tail_en vdd vss copsa_release
+xcore bl blb pre_n eq nbias tail_en sae_g op_n on_n vdd vss copsa_core
 xsr op_n on_n force q vdd vss copsa_srlatch
 
 * estimated wire loads between blocks
 cwnbias nbias vss 10f
-cwpbias pbias vss 10f
 cwsetn op_n vss 5f
 cwrstn on_n vss 5f
 cwsaeg sae_g vss 10f
@@ -15,5 +14,4 @@ cwpren pre_n vss 10f
 cwevaluate evaluate vss 5f
 cweq eq vss 10f
 cwtailen tail_en vss 10f
-cwsourceoff source_off vss 10f
 .ends copsa

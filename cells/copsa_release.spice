@@ -1,4 +1,4 @@
-.subckt copsa_release evaluate nbias pd_bias op_n on_n eq tail_en source_off vdd vss
+.subckt copsa_release evaluate nbias pd_bias eq tail_en vdd vss
 * equaliser release
 * ramp_eq is held at vdd while evaluate is low and falls at a current mirrored from nbias once it
 * rises. The detector's regular pmos trips later at 1.62 V and cold, where it has the least gate
@@ -19,14 +19,13 @@ xeqn1 eq released eq_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xeqn2 eq_stack evaluate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 
 * tail enable
-* The same ramp, started by evaluate falling, so tail_en, low from the latch's decision or clk's fall,
-* rises again 2.2 ns after clk falls at tt and 2.9 ns at ss. Its detector's pmos is low-threshold,
-* which keeps that delay nearly flat over the corners.
+* The same ramp, started by evaluate falling, so tail_en falls with clk and rises again 1.7 to 2.3 ns
+* later. Its detector's pmos is low-threshold, which keeps that delay nearly flat over the corners.
 xtailinp evaluate_n evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtailinn evaluate_n evaluate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtailreset ramp_tail evaluate_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
 xtailswitch ramp_tail evaluate_n sink_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
-xtailsource sink_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ 4.9 uA: tail_en back 2.2 ns after clk falls at tt, 2.9 ns at ss, late enough to save tail current and early enough for the sources' return
+xtailsource sink_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 5.6 uA: tail_en back 1.7 to 2.3 ns after clk falls, sized into an estimated 40 fF before the tail switch was drawn
 xtailcap vss ramp_tail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
 xtaildetp tail_on ramp_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the release's
 xtaildetn tail_on ramp_tail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
@@ -34,48 +33,15 @@ xtailsnap sink_tail tail_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xtailbufp tail_wait tail_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtailbufn tail_wait tail_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* latch decided
-* Once one latch output has fallen the preamplifier's outputs are no longer read, so the tail and the
-* load sources go off then rather than at clk's fall.
-xdecp1 decided op_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, decided = nand(op_n, on_n); one gate on each latch output, so their loads stay equal
-xdecp2 decided on_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xdecn1 decided op_n decided_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xdecn2 decided_stack on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xdecn3 decided on_n decided_mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the same stack with its inputs swapped, so that op_n and on_n see the same gate
-xdecn4 decided_mirror op_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-
-* tail_en = not((evaluate_n and tail_wait) or decided)
-xtailp3 tail_pstack decided vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ in series with the pair below, so wider
-xtailp1 tail_en evaluate_n tail_pstack vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the gates of the tail switch and of the cancelling device, and their wire
-xtailp2 tail_en tail_wait tail_pstack vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as above
+* tail_en = nand(evaluate_n, tail_wait)
+xtailp1 tail_en evaluate_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the gates of the tail switch and of the cancelling device, and their wire
+xtailp2 tail_en tail_wait vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtailn1 tail_en tail_wait tail_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xtailn2 tail_stack evaluate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-xtailn3 tail_en decided vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the tail may go off a little late
-
-* load source return
-* late falls at a current mirrored from nbias once tail_on rises, so the sources come back about 1.2 ns
-* after the tail, once the outputs have slewed down on the whole tail current.
-xlatep late tail_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xlaten late tail_on sink_late vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xlatesource sink_late nbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ about 3.5 uA
-xlatecap vss late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with the gate below, sets the 1.2 ns
-
-* source_on = not((evaluate_n and late) or pd_bias or decided), source_off its inverse
-xsrcp4 source_pstack2 decided vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
-xsrcp1 source_pstack pd_bias source_pstack2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
-xsrcp2 source_on evaluate_n source_pstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
-xsrcp3 source_on late source_pstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
-xsrcn1 source_on pd_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsrcn2 source_on evaluate_n source_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsrcn3 source_nstack late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsrcn4 source_on decided vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xsrcoffp source_off source_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the two source switches' gates and their wire
-xsrcoffn source_off source_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as above
 
 * power-down
 * nbias is clamped to vss there, so the sources are off and these nodes would float. evaluate is
-* low, which holds ramp_eq at vdd and eq high, and the clamped ramp_tail holds tail_en high. The
-* latch is reset, so decided is low, and pd_bias holds source_off high.
+* low, which holds ramp_eq at vdd and eq high, and the clamped ramp_tail holds tail_en high.
 xpdsink sink_eq pd_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xpdstack eq_stack pd_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xpdramp ramp_tail pd_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

@@ -106,9 +106,8 @@ def parse_device(words):
             raise BudgetError(f"{words[0]}: {key}={params[key]} is not a plain number in um") from None
         if not sizes[key] > 0:
             raise BudgetError(f"{words[0]}: {key}={params[key]}")
-    # w is the whole width over every finger, as the kit's mismatch expression takes it
-    if "m" in params or "mult" in params:
-        raise BudgetError(f"{words[0]}: a multiplier is not handled")
+    if "m" in params or "mult" in params or params.get("nf", "1") != "1":
+        raise BudgetError(f"{words[0]}: multiplier or fingers are not handled")
     model = words[model_index].lower().removeprefix("sky130_fd_pr__")
     return Device(words[0].lower(), [node.lower() for node in words[1:model_index]], model,
                   sizes["w"], sizes["l"])

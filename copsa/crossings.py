@@ -29,18 +29,16 @@ CROSSINGS = [
 BENCHES = {
     "gain": ["gain_vv", "vds_margin_v", "vds_margin_decision_v", "eq_kohm", "tail_ua", "cin_diff_ff"],
     "read35": ["errors", "preamp_mv", "gain_tsae_vv", "window_ns"],
-    "nbias": ["nbias_error_pct", "pbias_error_pct", "release_error_pct"],
+    "nbias": ["nbias_error_pct", "release_error_pct"],
     "offset": ["offset_mv", "q_glitch_mv"],
     "delay": ["sense_delay_ns"],
-    "wakeup": ["wakeup_ns", "errors_after_ready", "nbias_error_pct", "pbias_error_pct", "bitline_error_mv",
-               "ready_after_falling"],
+    "wakeup": ["wakeup_ns", "errors_after_ready", "nbias_error_pct", "bitline_error_mv", "ready_after_falling"],
     "powerdown": ["ipd_ua"],
     "model": ["delay_error_pct"],
 }
 HOT_ONLY = {"powerdown"}
 HEADERS = {"read35.errors": "read35 errors", "nbias.nbias_error_pct": "nbias_steady_pct",
-           "nbias.pbias_error_pct": "pbias_steady_pct", "wakeup.nbias_error_pct": "nbias_at_ready_pct",
-           "wakeup.pbias_error_pct": "pbias_at_ready_pct"}
+           "wakeup.nbias_error_pct": "nbias_at_ready_pct"}
 
 
 def name_of(crossing):

@@ -105,7 +105,7 @@ def measure_wakeup_file(table):
     time, vdd, clk = table["time"], table["vdd"], table.level("clk")
     pd, ready = table.level("pd"), table.level("ready")
     q, expect = table.level("q"), table.level("expect")
-    nbias, pbias, bl, blb = table["nbias"], table["pbias"], table["bl"], table["blb"]
+    nbias, bl, blb = table["nbias"], table["bl"], table["blb"]
 
     # release and ready
     releases = crossings(time, pd, -1)
@@ -141,8 +141,8 @@ def measure_wakeup_file(table):
             f"{table.path}: q does not rise in the read cycle from {starts[first] * 1e9:.3f} ns"
         )
 
-    # nbias and pbias at ready against their values in the same phase of the last whole clk period
-    # of the run, since the gated tail and sources give both a ripple that repeats every cycle
+    # nbias at ready against its value in the same phase of the last whole clk period of the run,
+    # since the gated tail gives nbias a ripple that repeats every cycle
     clk_rises = crossings(time, clk, +1)
     if len(clk_rises) < 2:
         raise MeasureError(f"{table.path}: clk does not run")
@@ -154,13 +154,6 @@ def measure_wakeup_file(table):
     if final <= 0:
         raise MeasureError(f"{table.path}: nbias settles at {final:g} V")
     nbias_ready = np.interp(ready_time, time, nbias)
-
-    # pbias is judged against the sources' gate drive, vdd less pbias
-    pbias_final = np.interp(ready_time + periods * period, time, pbias)
-    drive = np.interp(ready_time + periods * period, time, vdd) - pbias_final
-    if drive <= 0:
-        raise MeasureError(f"{table.path}: pbias settles at {pbias_final:g} V, at or above vdd")
-    pbias_ready = np.interp(ready_time, time, pbias)
 
     # bitlines when ready rises, while the precharge that follows that clk fall is still at work,
     # and when the first read that ready allows begins, at the end of that precharge
@@ -182,7 +175,6 @@ def measure_wakeup_file(table):
         "wakeup_ns": float((q_rises[-1] - release) * 1e9),
         "errors_after_ready": int(np.sum(wrong & (starts > ready_time))),
         "nbias_error_pct": float(abs(nbias_ready - final) / final * 100),
-        "pbias_error_pct": float(abs(pbias_ready - pbias_final) / drive * 100),
         "bitline_error_mv": float(bitline_error(first_read[0]) * 1e3),
         "bitline_at_ready_mv": float(bitline_error(ready_time) * 1e3),
         "ready_after_falling": int(after_falling),
@@ -202,7 +194,6 @@ WAKEUP_WORST = {
     "wakeup_ns": max,
     "errors_after_ready": max,
     "nbias_error_pct": max,
-    "pbias_error_pct": max,
     "bitline_error_mv": max,
     "bitline_at_ready_mv": max,
     "ready_after_falling": min,

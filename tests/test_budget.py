@@ -78,15 +78,6 @@ def test_a_garbled_or_changed_netlist_fails(old, new):
         budget.core_devices(CELLS.replace(old, new, 1))
 
 
-def test_fingers_keep_the_whole_width():
-    fingered = CELLS.replace("xtail tail nbias foot vss sky130_fd_pr__nfet_01v8 w=15 l=1",
-                             "xtail tail nbias foot vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=4", 1)
-    assert fingered != CELLS
-    assert budget.subcircuits(fingered)["copsa_preamp"]["xtail"].w == 15.0
-    with pytest.raises(BudgetError):
-        budget.subcircuits(fingered.replace("nf=4", "m=4"))
-
-
 def test_the_latch_copy_has_a_source_in_series_with_each_gate():
     cells = budget.subcircuits(CELLS)
     text = budget.perturbed_latch(CELLS, cells["copsa_latch"])

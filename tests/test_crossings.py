@@ -25,12 +25,11 @@ def test_printed_figures_and_limit_marking(tmp_path):
     assert failures == 0
     assert "**4.2 MISS**" in row and "| 0.2716 |" in row and "| 0.93 |" in row
     assert "row preamp_gain asks 5.0 to 15.0" in text
-    assert row.count("not run") == 17
+    assert row.count("not run") == 15
 
 
 def test_missing_figure_is_a_failure(tmp_path):
     wakeup = {"wakeup_ns": (44.5, 44.5), "errors_after_ready": (0, 0), "nbias_error_pct": (0.28, 0.28),
-              "pbias_error_pct": (0.31, 0.31),
               "bitline_error_mv": (0.18, 0.18)}
     results = {
         "fs_1.62v_-40c": {"wakeup": (wakeup, None)},

@@ -63,7 +63,7 @@ def reads_table(path, expected, q_levels, check, vdd=1.62, drop=()):
 
 
 def wakeup_table(path, release, ready, q_levels, nbias_ready, bl_ready, blb_ready, bl_read, blb_read,
-                 pbias_ready=1.2, pbias_final=1.2, vdd=1.8, drop=()):
+                 vdd=1.8, drop=()):
     rises = clock_rises(len(q_levels) + 1)
     end = rises[-1] + 5 * NS
     settle = 2 * NS
@@ -73,8 +73,8 @@ def wakeup_table(path, release, ready, q_levels, nbias_ready, bl_ready, blb_read
         ready_points = steps(0.0, [(ready, vdd)])
     first_read = rises[rises > ready][0] if np.any(rises > ready) else end
 
-    def around_ready(value, final, start=0.0):
-        return [(0.0, start), (release, start), (ready - settle, value), (ready + settle, value),
+    def around_ready(value, final):
+        return [(0.0, 0.0), (release, 0.0), (ready - settle, value), (ready + settle, value),
                 (ready + 3 * settle, final), (end, final)]
 
     # the bitlines hold one value at ready and another at the first read after it
@@ -90,7 +90,6 @@ def wakeup_table(path, release, ready, q_levels, nbias_ready, bl_ready, blb_read
         "expect": steps(0.0, [(rise + 5.5 * NS, (k % 2) * vdd) for k, rise in enumerate(rises[:-1])]),
         "ready": ready_points,
         "nbias": around_ready(nbias_ready, 0.6),
-        "pbias": around_ready(pbias_ready, pbias_final, start=vdd),
         "bl": bitline(bl_ready, bl_read),
         "blb": bitline(blb_ready, blb_read),
     }
@@ -110,7 +109,7 @@ def wakeup_q(ready, vdd=1.8, cycles=15, wrong=()):
 def wakeup_late(path, **changes):
     settings = dict(release=22.3 * NS, ready=98 * NS, q_levels=wakeup_q(98 * NS),
                     nbias_ready=0.612, bl_ready=1.8 - 0.004, blb_ready=1.8 - 0.003,
-                    bl_read=1.8 - 0.009, blb_read=1.8 - 0.001, pbias_ready=1.2 - 0.003)
+                    bl_read=1.8 - 0.009, blb_read=1.8 - 0.001)
     settings.update(changes)
     return wakeup_table(path, **settings)
 
@@ -119,16 +118,16 @@ def wakeup_late(path, **changes):
 def wakeup_early(path, **changes):
     settings = dict(release=21.7 * NS, ready=53 * NS, q_levels=wakeup_q(53 * NS, wrong=(7,)),
                     nbias_ready=0.597, bl_ready=1.8 - 0.006, blb_ready=1.8 + 0.015,
-                    bl_read=1.8 - 0.002, blb_read=1.8 + 0.007, pbias_ready=1.2 + 0.012)
+                    bl_read=1.8 - 0.002, blb_read=1.8 + 0.007)
     settings.update(changes)
     return wakeup_table(path, **settings)
 
 
-LATE = {"wakeup_ns": 116.5 - 22.3, "errors_after_ready": 0, "nbias_error_pct": 2.0, "pbias_error_pct": 0.5,
+LATE = {"wakeup_ns": 116.5 - 22.3, "errors_after_ready": 0, "nbias_error_pct": 2.0,
         "bitline_error_mv": 9.0, "bitline_at_ready_mv": 4.0, "ready_after_falling": 1}
-EARLY = {"wakeup_ns": 96.5 - 21.7, "errors_after_ready": 1, "nbias_error_pct": 0.5, "pbias_error_pct": 2.0,
+EARLY = {"wakeup_ns": 96.5 - 21.7, "errors_after_ready": 1, "nbias_error_pct": 0.5,
          "bitline_error_mv": 7.0, "bitline_at_ready_mv": 15.0, "ready_after_falling": 0}
-WORST = {"wakeup_ns": LATE["wakeup_ns"], "errors_after_ready": 1, "nbias_error_pct": 2.0, "pbias_error_pct": 2.0,
+WORST = {"wakeup_ns": LATE["wakeup_ns"], "errors_after_ready": 1, "nbias_error_pct": 2.0,
          "bitline_error_mv": 9.0, "bitline_at_ready_mv": 15.0, "ready_after_falling": 0}
 
 
@@ -245,14 +244,6 @@ def missing_nbias(path):
     return "wakeup", wakeup_late(path, drop=("nbias",))
 
 
-def missing_pbias(path):
-    return "wakeup", wakeup_late(path, drop=("pbias",))
-
-
-def pbias_at_vdd(path):
-    return "wakeup", wakeup_late(path, pbias_ready=1.8, pbias_final=1.8)
-
-
 def short_line(path):
     reads_table(path, [1, 0], [1.62, 0.0], [1, 1])
     lines = path.read_text().splitlines()
@@ -291,9 +282,8 @@ def nothing_judged(path):
     return "reads", reads_table(path, [1, 0], [1.62, 0.0], [0, 0])
 
 
-@pytest.mark.parametrize("case", [missing_file, missing_column, missing_nbias, missing_pbias, pbias_at_vdd,
-                                  short_line, not_a_number, header_only, empty_file, ready_never_rises,
-                                  no_settled_one, nothing_judged])
+@pytest.mark.parametrize("case", [missing_file, missing_column, missing_nbias, short_line, not_a_number,
+                                  header_only, empty_file, ready_never_rises, no_settled_one, nothing_judged])
 def test_bad_input_fails(tmp_path, case):
     kind, path = case(tmp_path / "input.txt")
     with pytest.raises(measure.MeasureError):

@@ -24,5 +24,5 @@ cwonn on_n vss 14.5f
 * the common mode comes from a preamplifier of its own in the evaluation phase, bitlines at vdd
 iref vdd iref 10u
 vpd pd_bias 0 0
-xbias iref nbias pbias bias_ok pd_bias vdd vss copsa_bias
-xcm vdd vdd cmp cmn vss nbias vdd pbias vss vdd vss copsa_preamp
+xbias iref nbias bias_ok pd_bias vdd vss copsa_bias
+xcm vdd vdd cmp cmn vss nbias vdd vdd vss copsa_preamp

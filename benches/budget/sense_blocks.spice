@@ -3,7 +3,7 @@
 .include $ROOT/benches/fixtures/imposed_read.spice
 
 xpre bl blb pre_n vdd copsa_precharge
-xamp bl blb outp outn eq nbias tail_en pbias source_off vdd vss copsa_preamp
+xamp bl blb outp outn eq nbias tail_en vdd vss copsa_preamp
 xlat outp outn sae_g op_n on_n vdd vss copsa_latch
 
 * wire loads of the drawn core, from its extraction
@@ -13,9 +13,3 @@ cwoutp outp vss 18.6f
 cwoutn outn vss 18.6f
 cwopn op_n vss 14.5f
 cwonn on_n vss 14.5f
-
-* neutralising capacitors' plates, estimated: the model carries none
-cmimbl bl vss 1.5f
-cmimblb blb vss 1.5f
-cmimoutp outp vss 0.5f
-cmimoutn outn vss 0.5f

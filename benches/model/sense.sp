@@ -2,7 +2,7 @@ Copsa model bench: reads through the extracted sense path for the real-number mo
 .include @HEADER@
 .include @NETLIST@
 .include $ROOT/benches/fixtures/imposed_read.spice
-xcore bl blb pre_n eq nbias tail_en pbias source_off sae_g op_n on_n vdd vss copsa_core
+xcore bl blb pre_n eq nbias tail_en sae_g op_n on_n vdd vss copsa_core
 
 * output latch preset, so that every read moves q
 .param qinit=0

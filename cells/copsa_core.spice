@@ -1,5 +1,5 @@
-.subckt copsa_core bl blb pre_n eq nbias tail_en pbias source_off sae_g op_n on_n vdd vss
+.subckt copsa_core bl blb pre_n eq nbias tail_en sae_g op_n on_n vdd vss
 xpre bl blb pre_n vdd copsa_precharge
-xamp bl blb outp outn eq nbias tail_en pbias source_off vdd vss copsa_preamp
+xamp bl blb outp outn eq nbias tail_en vdd vss copsa_preamp
 xlat outp outn sae_g op_n on_n vdd vss copsa_latch
 .ends copsa_core

@@ -3,23 +3,16 @@ from pathlib import Path
 
 import klayout.db as db
 
-# device sizes: model, total W (um), L (um), fingers (the counts are fixed by the patterns in build);
-# the capacitors' W and L are their top plate's sides
+# device sizes: model, total W (um), L (um), fingers (the counts are fixed by the patterns in build)
 SIZES = {
     "pre_bitline": ("pfet_01v8", 4.0, 0.15, 2),
     "pre_equaliser": ("pfet_01v8", 2.0, 0.15, 1),
     "amp_input": ("nfet_g5v0d10v5", 40.0, 1.0, 8),
-    "amp_diode": ("pfet_01v8_lvt", 9.1, 0.7, 7),
-    "amp_cross": ("pfet_01v8_lvt", 5.2, 0.7, 4),
-    "amp_source": ("pfet_01v8", 16.8, 1.0, 8),
-    "amp_source_switch": ("pfet_01v8", 2.0, 0.15, 1),
-    "amp_source_cancel": ("pfet_01v8", 8.4, 1.0, 4),
-    "amp_source_on_p": ("pfet_01v8", 2.0, 0.15, 1),
-    "amp_source_on_n": ("nfet_01v8", 1.0, 0.15, 1),
-    "amp_neutral": ("cap_mim_m3_1", 3.0, 3.0, 1),
-    "amp_tail": ("nfet_01v8", 16.0, 1.0, 4),
+    "amp_diode": ("pfet_01v8_lvt", 11.2, 0.7, 4),
+    "amp_cross": ("pfet_01v8_lvt", 8.4, 0.7, 3),
+    "amp_tail": ("nfet_01v8", 15.0, 1.0, 4),
     "amp_switch": ("nfet_01v8", 8.0, 0.15, 8),
-    "amp_cancel": ("nfet_01v8", 6.2, 1.0, 2),
+    "amp_cancel": ("nfet_01v8", 4.0, 1.0, 2),
     "amp_equaliser": ("nfet_03v3_nvt", 2.0, 0.5, 1),
     "latch_tail": ("nfet_01v8", 4.0, 0.15, 2),
     "latch_input": ("nfet_01v8_lvt", 14.0, 0.35, 4),
@@ -31,8 +24,8 @@ SIZES = {
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60),
+    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "hvi": (75, 20), "lvtn": (125, 44), "lvid": (81, 60),
     "met2_label": (69, 5), "met3_label": (70, 5),
 }
 
@@ -48,8 +41,6 @@ ROW_GAP = 400
 RING = 290
 RING_MARGIN = 400
 SUPPLY = 600          # met2 supply straps outside the rings
-PLATE = 140           # met3 around a MIM top plate, and top plate around its via3
-PLATE_SPACE = 1260    # MIM bottom plate to other met3, 1.2 um and a margin
 
 # strips of these nets get met1 only from their nearest licon to their bus via and li carries the rest
 # of the strip, since a full-length strap couples the preamplifier outputs to the tail and to each other
@@ -57,24 +48,15 @@ PLATE_SPACE = 1260    # MIM bottom plate to other met3, 1.2 um and a margin
 SHORT = {"outp", "outn", "amp_tail", "op_n", "on_n", "xp", "xn", "latch_tail"}
 
 # met3 trunks, mirrored about x = 0 (left net, right net); sae_g, the preamplifier tail and the
-# tail's source share the axis, one above the other. The other trunks carry one net on both sides:
-# nbias and tail_en in the tail's block, source_on from the block above it, and pbias and source_off
-# from the loads down past the input pair. pbias, which is static, takes the track where op_n has
-# ended and crosses the outputs' buses; source_off runs outside the bitlines' trunks, clear of the
-# outputs, and those trunks lie between the two, since side by side source_off's edges would kick
-# pbias through 4 fF.
+# tail's source share the axis, one above the other. nbias and tail_en run on both sides in the tail's
+# block, below the outputs' trunks.
 TRUNKS = {0: ("sae_g", "amp_tail"), 1400: ("outp", "outn"), 2600: ("xp", "xn"),
           3600: ("op_n", "on_n"), 4800: ("bl", "blb")}
-SIDE_TRUNKS = [(0, "foot"), (1400, "nbias"), (2600, "tail_en"), (2600, "source_on"), (3600, "pbias"),
-               (7600, "source_off")]
+TAIL_TRUNKS = {0: ("foot", "foot"), 1400: ("nbias", "nbias"), 2600: ("tail_en", "tail_en")}
 
 
 def snap(value):
     return int(round(value / 5.0)) * 5
-
-
-def trunk_x(net):
-    return next(side * x for x, pair in TRUNKS.items() for side, name in zip((-1, 1), pair) if name == net)
 
 
 def size(name):
@@ -92,7 +74,6 @@ class Core:
         self.content = db.Box()
         self.cursor = 0
         self.blocks = []
-        self.strips = {}
 
     def box(self, layer, x1, y1, x2, y2):
         box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -142,8 +123,7 @@ class Core:
             edge = bottom if gate_side > 0 else top
             sd_y = [edge - gate_side * (400 + i * TRACK) for i in range(len(sd_tracks))]
         else:
-            spacing = max(TRACK, width / len(sd_tracks))
-            sd_y = [bottom + snap(width / 2 + (i - (len(sd_tracks) - 1) / 2) * spacing) for i in range(len(sd_tracks))]
+            sd_y = [bottom + snap(width * (i + 0.5) / len(sd_tracks)) for i in range(len(sd_tracks))]
             if gate_side < 0:
                 sd_y.reverse()
         gate_edge = top if gate_side > 0 else bottom
@@ -159,7 +139,6 @@ class Core:
             xs = [left + i * pitch + STRIP // 2 for i in range(len(strips))]
             for x, net in zip(xs, strips):
                 self.strip(x, bottom, top, sd_at.get(net), net)
-                self.strips.setdefault(net, []).append((x, bottom, top))
             contacts = []
             for index, net in enumerate(gates):
                 x = left + STRIP + index * pitch + length // 2
@@ -205,38 +184,6 @@ class Core:
             y1, y2 = min(y1, track - 160), max(y2, track + 160)
             self.via(net, x, track)
         self.box("met1", x - STRAP // 2, y1, x + STRAP // 2, y2)
-
-    def jumper(self, net, y):
-        """joins the strips of net in met1 along y, between two rows"""
-        xs = [x for x, _, _ in self.strips[net]]
-        for x, bottom, top in self.strips[net]:
-            self.box("met1", x - STRAP // 2, min(bottom, y), x + STRAP // 2, max(top, y))
-        self.box("met1", min(xs) - STRAP // 2, y - STRAP // 2, max(xs) + STRAP // 2, y + STRAP // 2)
-
-    def capacitor(self, bitline, output, y):
-        """a MIM whose bottom plate joins the bitline's trunk and whose top plate reaches the output's
-        trunk in met4, drawn for x > 0 and mirrored to the output's side"""
-        _, width, length, _ = SIZES["amp_neutral"]
-        width, length = snap(width * 1000), snap(length * 1000)
-        sign = 1 if trunk_x(output) > 0 else -1
-        output_x, bitline_x = abs(trunk_x(output)), abs(trunk_x(bitline))
-        left = output_x + 200 + PLATE_SPACE + PLATE
-        plate = db.Box(left, y - length // 2, left + width, y + length // 2)
-
-        def mirrored(layer, x1, y1, x2, y2):
-            self.box(layer, sign * x1, y1, sign * x2, y2)
-
-        mirrored("capm", plate.left, plate.bottom, plate.right, plate.top)
-        mirrored("met3", min(plate.left - PLATE, bitline_x - 200), plate.bottom - PLATE,
-                 max(plate.right + PLATE, bitline_x + 200), plate.top + PLATE)
-        xs = self.array(plate.left + PLATE, plate.right - PLATE, 200, 200)
-        ys = self.array(plate.bottom + PLATE, plate.top - PLATE, 200, 200)
-        for x in xs:
-            for cut in ys:
-                mirrored("via3", x, cut, x + 200, cut + 200)
-        mirrored("met4", xs[0] - 65, ys[0] - 65, xs[-1] + 265, ys[-1] + 265)
-        mirrored("met4", output_x - 200, y - 200, xs[0], y + 200)
-        mirrored("via3", output_x - 100, y - 100, output_x + 100, y + 100)
 
     # blocks and their guard rings
     def block(self, net, kind, extra=()):
@@ -312,8 +259,7 @@ class Core:
             span = self.buses[(net, y)]
             span[0], span[1] = min(span[0], x - 40), max(span[1], x + 40)
             self.box("via2", x - 100, y - 100, x + 100, y + 100)
-        reach = 400 if len(rows) == 1 else 200
-        self.box("met3", x - 200, rows[0] - reach, x + 200, rows[-1] + reach)
+        self.box("met3", x - 200, rows[0] - 200, x + 200, rows[-1] + 200)
         return rows[0]
 
     def finish(self):
@@ -358,79 +304,28 @@ def build():
         core.shapes("lvtn").insert(inputs.enlarged(250, 250))
     bus = next(y for name, y in core.buses if name == "latch_tail")
     core.box("met1", -STRAP // 2, bus - 160, STRAP // 2, tail.bottom)
+    core.end_block(400)
 
-    # neutralising capacitors in the gap below, where only the outputs' and the bitlines' trunks pass
-    side = snap(SIZES["amp_neutral"][2] * 1000)
-    gap = side + 2 * (PLATE + 300) - 2 * (RING + RING_MARGIN)
-    core.end_block(gap)
-    for bitline, output in (("bl", "outp"), ("blb", "outn")):
-        core.capacitor(bitline, output, core.cursor + gap // 2)
-
-    # preamplifier loads: diodes A and B and cross pair a and b (drains outn for A and a) in one array
-    # of unit fingers over two rows, with dummies (.) where the counts need them. Each row is its own
-    # mirror image with outp and outn swapped. Along the rows the cross pair's centroids coincide and the
-    # diodes' lie 0.43 of a pitch apart, the closest that mirror symmetry allows with seven fingers
-    # within the input pair's width. The gate buses face each other between the rows, the vdd buses lie
-    # outermost, and the outputs' buses take the order that left their wiring closest.
+    # preamplifier loads, diodes A and B and cross pair a and b (drains outn for A and a)
+    # both pairs are common centroid over the two rows; of such patterns this one gives outp and outn
+    # equal bus lengths, which keeps their wiring capacitance within 1% of each other. The two gate
+    # buses are a free track apart to cut their coupling.
     core.block("vdd", "n")
     assert size("amp_diode")[:2] == size("amp_cross")[:2]
-    drain = {"A": "outn", "a": "outn", "B": "outp", "b": "outp", ".": "vdd"}
+    drain = {"A": "outn", "a": "outn", "B": "outp", "b": "outp"}
     gate = {"A": "outn", "a": "outp", "B": "outp", "b": "outn", ".": "vdd"}
-    upper, lower = "AAaaBBAAbbBB", "BbbBBAAaaA"
-    assert (upper + lower).count("A") == SIZES["amp_diode"][3] and (upper + lower).count("a") == SIZES["amp_cross"][3]
-
-    def load_row(units):
-        """vdd on the axis, then outwards each unit's drain and vdd in turn, a dummy between two vdd"""
-        middle = len(units) // 2
-        strips = {middle: "vdd"}
-        for step, side in ((1, units[middle:]), (-1, units[middle - 1::-1])):
-            index = middle
-            for unit in side:
-                net = drain[unit] if strips[index] == "vdd" else "vdd"
-                index += step
-                strips[index] = net
-        strips = [strips[index] for index in range(len(units) + 1)]
-        for unit, pair in zip(units, zip(strips, strips[1:])):
-            assert sorted(pair) == sorted(["vdd", drain[unit]])
-        gates = [gate[unit] for unit in units]
-        if strips[0] == "vdd":
-            return [(0, ["vdd"] + strips + ["vdd"], ["vdd"] + gates + ["vdd"])]
-        length = size("amp_diode")[1]
-        end = (len(strips) * STRIP + len(gates) * length) // 2 + 400 + STRIP + length // 2
-        return [(-end, ["vdd", "vdd"], ["vdd"]), (0, strips, gates), (end, ["vdd", "vdd"], ["vdd"])]
-
-    # narrow fingers take their buses beyond the ungated edge, where the last track is the outermost
-    narrow = size("amp_diode")[0] < 2 * TRACK + BUS
-
-    def outermost_vdd(tracks):
-        return tracks + [("vdd",)] if narrow else [("vdd",)] + tracks
-
-    loads = core.row("amp_diode", load_row(upper), -1, outermost_vdd([("outp",), ("outn",)]),
-                     [("outp",), (), ("outn",)], outside=narrow)
-    loads += core.row("amp_diode", load_row(lower), 1, outermost_vdd([("outn",), ("outp",)]),
-                      [("outn",), (), ("outp",)], outside=narrow)
-    core.shapes("lvtn").insert(loads.enlarged(250, 250))
-
-    # the current sources in two rows mirrored about the axis with dummies at the ends, and their
-    # switches above them. The two rows of sources face their ungated edges, where met1 joins each
-    # side's drain strips, and each switch's source strip lies over the innermost of them and reaches
-    # that join between the gates.
-    assert SIZES["amp_source_switch"][3] == 1
-    inner = -(STRIP + size("amp_source")[1])
-    centre = inner + (2 * STRIP + size("amp_source_switch")[1]) // 2 - STRIP // 2
-    core.row("amp_source_switch", [(centre, ["sourcep", "outp"], ["source_off"]),
-                                   (-centre, ["outn", "sourcen"], ["source_off"])],
-             1, [("outp", "outn")], [("source_off",)])
-    assert SIZES["amp_source"][3] % 4 == 0
-    fingers = SIZES["amp_source"][3] // 4
-    strips = ["vdd", "vdd"] + ["sourcep", "vdd"] * fingers + ["sourcen", "vdd"] * fingers + ["vdd"]
-    gates = ["vdd"] + ["pbias"] * 4 * fingers + ["vdd"]
-    sources = core.row("amp_source", [(0, strips, gates)], 1, [("vdd",)], [("pbias",)])
-    join = sources.bottom - ENDCAP - ROW_GAP // 2
-    core.row("amp_source", [(0, strips, gates)], -1, [("vdd",)], [("pbias",)])
-    assert inner == max(x for x, _, _ in core.strips["sourcep"])
-    for net in ("sourcep", "sourcen"):
-        core.jumper(net, join)
+    upper, lower = "aABbBbAa", "BAA.Bba"
+    diodes = core.row("amp_diode", [(0, ["vdd", "vdd", "outn", "vdd", "outp", "vdd", "outp", "vdd", "outn", "vdd", "vdd"],
+                                     ["vdd"] + [gate[unit] for unit in upper] + ["vdd"])],
+                      1, [("vdd",), ("outp",), ("outn",)], [("outp",), (), ("outn",)])
+    island = 2 * STRIP + size("amp_cross")[1]
+    end = (8 * STRIP + 7 * size("amp_cross")[1]) // 2 + 400 + island // 2
+    cross = core.row("amp_cross", [(-end, ["vdd", "vdd"], ["vdd"]),
+                                   (0, [drain[lower[0]], "vdd", drain[lower[1]], "vdd", "vdd", drain[lower[4]], "vdd",
+                                        drain[lower[6]]], [gate[unit] for unit in lower]),
+                                   (end, ["vdd", "vdd"], ["vdd"])],
+                     -1, [("outn",), ("outp",), ("vdd",)], [("outp",), (), ("outn",)])
+    core.shapes("lvtn").insert((diodes + cross).enlarged(250, 250))
     core.end_block(1200)
 
     # preamplifier input pair, ABBA over BAAB in units of two fingers around a drain
@@ -446,24 +341,10 @@ def build():
         gates = [net for unit in order for net in units[unit][1]]
         core.row("amp_input", [(-dummy, ["vss", "vss"], ["vss"]), (0, strips, gates), (dummy, ["vss", "vss"], ["vss"])],
                  side, [("vss",), ("outp",), ("outn",), ("amp_tail",)], [("blb",), ("bl",)])
-    # the n-well below must keep 0.825 um from this ring's thick-oxide tap
-    core.end_block(1100)
+    core.end_block(800)
 
-    # pbias's cancelling device and the pull-up of source_on, which drives it, kept out of the outputs'
-    # path; only pbias and source_off come down from the loads
-    core.block("vdd", "n")
-    fingers = SIZES["amp_source_cancel"][3]
-    core.row("amp_source_cancel", [(0, ["source_on"] * (fingers + 1), ["pbias"] * fingers)],
-             1, [("source_on",)], [("pbias",)])
-    core.row("amp_source_on_p", [(0, ["vdd", "source_on"], ["source_off"])],
-             1, [("source_on",), ("vdd",)], [("source_off",)], outside=True)
-    core.end_block(400)
-
-    # pull-down of source_on, then the preamplifier tail, its switch in the source and the cancelling
-    # device on nbias
+    # preamplifier tail, its switch in the source and the cancelling device on nbias
     core.block("vss", "p")
-    core.row("amp_source_on_n", [(0, ["vss", "source_on"], ["source_off"])],
-             -1, [("source_on",), ("vss",)], [("source_off",)], outside=True)
     core.row("amp_tail", [(0, ["foot", "amp_tail", "foot", "amp_tail", "foot"], ["nbias"] * 4)],
              -1, [("amp_tail",), ("foot",)], [("nbias",)])
     core.row("amp_switch", [(0, ["vss", "foot"] * 4 + ["vss"], ["tail_en"] * 8)],
@@ -479,10 +360,10 @@ def build():
             y = core.trunk(net, x * side)
             if net != "amp_tail":
                 core.label("met3", net, x * side, y)
-    for x, net in SIDE_TRUNKS:
-        for side in (1,) if x == 0 else (-1, 1):
+    for x, (left, right) in TAIL_TRUNKS.items():
+        for side, net in ((-1, left), (1, right))[:1 if x == 0 else 2]:
             core.trunk(net, x * side)
-    for net in ("pre_n", "eq", "nbias", "tail_en", "pbias", "source_off"):
+    for net in ("pre_n", "eq", "nbias", "tail_en"):
         y = next(y for name, y in core.buses if name == net)
         core.label("met2", net, 0, y)
     core.finish()

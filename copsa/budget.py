@@ -107,7 +107,7 @@ def parse_device(words):
         if not sizes[key] > 0:
             raise BudgetError(f"{words[0]}: {key}={params[key]}")
     if "m" in params or "mult" in params or params.get("nf", "1") != "1":
-        raise BudgetError(f"{words[0]}: multiplier or fingers are not handled")
+        raise BudgetError(f"{words[0]}: a multiplier or nf is not handled; each finger is an instance of its own")
     model = words[model_index].lower().removeprefix("sky130_fd_pr__")
     return Device(words[0].lower(), [node.lower() for node in words[1:model_index]], model,
                   sizes["w"], sizes["l"])
@@ -136,6 +136,9 @@ def finger(device):
 
 PREAMP_PAIRS = {"input": ("xin1", "xin2"), "load": ("xdn", "xdp"), "cross": ("xxn", "xxp"),
                 "source": ("xsn", "xsp")}
+
+# load current sources are a pair of the design only where it has them
+OPTIONAL = {"source"}
 LATCH_PAIRS = {"latch_in": ("xinp", "xinn"), "regen_n": ("xnp", "xnn"), "regen_p": ("xpp", "xpn")}
 
 
@@ -146,9 +149,11 @@ def cell_groups(cells):
             raise BudgetError(f"{cell} is not in the netlist")
     groups = {}
     for cell, pairs in ((PREAMP, PREAMP_PAIRS), (LATCH, LATCH_PAIRS)):
-        for names in pairs.values():
-            for name in names:
-                device = group(cells[cell], name)
+        for role, names in pairs.items():
+            found = {name: group(cells[cell], name) for name in names}
+            if role in OPTIONAL and not any(found.values()):
+                continue
+            for name, device in found.items():
                 if device is None:
                     raise BudgetError(f"{cell}: no device {name}")
                 groups[(cell, name)] = device
@@ -171,12 +176,14 @@ def core_devices(netlist_text):
         if of(name).nodes[1] != of(other).nodes[0]:
             raise BudgetError(f"{PREAMP}.{name} is not cross-coupled to the other output")
     for name, diode in (("xsn", "xdn"), ("xsp", "xdp")):
-        if of(name).nodes[2] != of(diode).nodes[2]:
+        if (PREAMP, name) in groups and of(name).nodes[2] != of(diode).nodes[2]:
             raise BudgetError(f"{PREAMP}.{name} is not a source from the loads' supply")
 
     core = {}
     for cell, pairs in ((PREAMP, PREAMP_PAIRS), (LATCH, LATCH_PAIRS)):
         for role, (first, second) in pairs.items():
+            if (cell, first) not in groups:
+                continue
             a, b = of(first, cell), of(second, cell)
             if (a.model, a.w, a.l, len(a.fingers)) != (b.model, b.w, b.l, len(b.fingers)):
                 raise BudgetError(f"{cell}: {first} and {second} differ")
@@ -466,10 +473,20 @@ def op_totals(figures, devices):
     return totals
 
 
+def op_devices(preamp_cell):
+    """The preamplifier's devices whose operating point the budget reads; the sources where it has them."""
+    devices = []
+    for name in OP_GROUPS:
+        device = group(preamp_cell, name)
+        if device is None and name not in PREAMP_PAIRS["source"]:
+            raise BudgetError(f"{PREAMP}: no device {name}")
+        if device is not None:
+            devices.append(device)
+    return devices
+
+
 def preamp_deck(header, netlist, preamp_cell):
-    devices = [group(preamp_cell, name) for name in OP_GROUPS]
-    if any(device is None for device in devices):
-        raise BudgetError(f"{PREAMP}: no device {', '.join(name for name, device in zip(OP_GROUPS, devices) if device is None)}")
+    devices = op_devices(preamp_cell)
     stepped = devices[0]
     delvto = [f"{probe('xamp', Device(name, [], stepped.model, 0, 0))}[delvto]" for name in stepped.fingers]
     control = [
@@ -673,7 +690,7 @@ def evaluate(env=None, workdir=None):
         constants[role] = (pair_sigma(avt, device), pair_sigma(oxide, device))
 
     header, netlist = header_path.resolve(), netlist_path.resolve()
-    devices = [group(cells[PREAMP], name) for name in OP_GROUPS]
+    devices = op_devices(cells[PREAMP])
     preamp = run_ngspice(workdir, "budget_preamp", preamp_deck(header, netlist, cells[PREAMP]),
                          op_wanted(devices) + ["outcm_v", "odt_plus", "odt_minus", "ost_plus", "ost_minus"])
     preamp = op_totals(preamp, devices)
@@ -704,13 +721,14 @@ def combine(constants, preamp, latch):
         if not value > 0:
             raise BudgetError(f"{name} is {value:g}")
 
-    gm = {role: mean_of(preamp, names, "gm") for role, names in PREAMP_PAIRS.items()}
-    current = {role: mean_of(preamp, names, "id") for role, names in PREAMP_PAIRS.items()}
+    roles = [role for role in PREAMP_PAIRS if role in constants]
+    gm = {role: mean_of(preamp, PREAMP_PAIRS[role], "gm") for role in roles}
+    current = {role: mean_of(preamp, PREAMP_PAIRS[role], "id") for role in roles}
 
     # sigma^2(ED0) = sigma^2(dVth) + sigma^2(dbeta/beta) (id/gm)^2, loads and sources referred by gm or
     # id over gm_in
     terms = {}
-    for role in PREAMP_PAIRS:
+    for role in roles:
         vth, beta = constants[role]
         terms[f"{role}_vth"] = vth * (1.0 if role == "input" else gm[role] / gm["input"])
         terms[f"{role}_beta"] = beta * current[role] / gm["input"]
@@ -742,6 +760,8 @@ def combine(constants, preamp, latch):
     dynamic = math.hypot(preamp_sigma * static_gain_tsae / gain_tsae, latch_referred)
 
     figures = {f"{key}_mv": 1e3 * value for key, value in terms.items()}
+    if "source" in roles:
+        figures.update({"gm_source_us": 1e6 * gm["source"], "id_source_ua": 1e6 * current["source"]})
     figures.update({
         "latch_mv": 1e3 * latch_sigma,
         "latch_vth_mv": 1e3 * latch_vth,
@@ -762,11 +782,11 @@ def combine(constants, preamp, latch):
         "gm_in_us": 1e6 * gm["input"],
         "gm_load_us": 1e6 * gm["load"],
         "gm_cross_us": 1e6 * gm["cross"],
-        "gm_source_us": 1e6 * gm["source"],
+
         "id_in_ua": 1e6 * current["input"],
         "id_load_ua": 1e6 * current["load"],
         "id_cross_ua": 1e6 * current["cross"],
-        "id_source_ua": 1e6 * current["source"],
+
         "veg_half_in_mv": 1e3 * current["input"] / gm["input"],
         "vdsat_in_mv": 1e3 * mean_of(preamp, ("xin1", "xin2"), "vdsat"),
         "outcm_v": preamp["outcm_v"],

@@ -3,8 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from copsa.budget import (FIXTURES, LATCH, PREAMP, BudgetError, ContinuousModels, Device, evaluate, expand,
-                          finger, group, pair_sigma, probe, read, run_ngspice, subcircuits)
+from copsa.budget import (FIXTURES, LATCH, OPTIONAL, PREAMP, BudgetError, ContinuousModels, Device, evaluate,
+                          expand, finger, group, pair_sigma, probe, read, run_ngspice, subcircuits)
 
 # one device of each matched pair takes the threshold step: role, fixture instance, cell, device
 STEPPED = (
@@ -67,18 +67,19 @@ def clocked_deck(header, netlist, devices):
         *[f"let {name} = 0" for name in ["half", "lo", "hi", "mid", "step", "qv"]
           + [f"{kind}_{label}" for kind in ("offset", "edge")
              for label in ["none"] + [role for role, *_ in STEPPED]]
-          + [f"delvto_{role}_{index}" for role, instance, *_ in STEPPED
+          + [f"delvto_{role}_{index}" for role, instance, *_ in STEPPED if role in devices
              for index in range(len(devices[role].fingers))]],
         "op",
         "let half = v(vdd)/2",
     ]
-    for role, instance, *_ in STEPPED:
+    stepped = [(role, instance) for role, instance, *_ in STEPPED if role in devices]
+    for role, instance in stepped:
         for index, text in enumerate(finger_probes(instance, devices[role])):
             control.append(f"let delvto_{role}_{index} = {text}")
     control += ["save vdd q", *bisection("none", "0", SPAN, STEPS)]
 
     # every finger of the stepped device moves by the same step
-    for role, instance, *_ in STEPPED:
+    for role, instance in stepped:
         alters = [f"alter {text} = delvto_{role}_{index} + {STEP:g}"
                   for index, text in enumerate(finger_probes(instance, devices[role]))]
         control += bisection(role, "offset_none", STEP_SPAN, STEP_STEPS, alters)
@@ -97,6 +98,8 @@ def stepped_devices(cells):
     devices = {}
     for role, _, cell, name in STEPPED:
         device = group(cells.get(cell, {}), name)
+        if device is None and role in OPTIONAL:
+            continue
         if device is None:
             raise BudgetError(f"{cell}: no device {name}")
         devices[role] = device
@@ -104,15 +107,16 @@ def stepped_devices(cells):
 
 
 def combine(constants, offsets):
-    for label in ["none"] + [role for role, *_ in STEPPED]:
+    roles = [role for role, *_ in STEPPED if role in constants]
+    for label in ["none"] + roles:
         if offsets[f"edge_{label}"] != 0:
             raise BudgetError(f"the bisection of {label} ended at the edge of its span")
     figures = {"offset_nominal_mv": 1e3 * offsets["offset_none"]}
     total = 0.0
-    for role, *_ in STEPPED:
+    for role in roles:
         sensitivity = abs(offsets[f"offset_{role}"] - offsets["offset_none"]) / STEP
         term = sensitivity * constants[role]
-        figures[f"k_{role}"] = sensitivity
+        figures[f"clocked_k_{role}"] = sensitivity
         figures[f"clocked_{role}_mv"] = 1e3 * term
         total = math.hypot(total, term)
     figures["clocked_sigma_mv"] = 1e3 * total
@@ -134,8 +138,7 @@ def clocked(env=None, workdir=None):
     devices = stepped_devices(cells)
     constants = {role: pair_sigma(models.threshold_constant(finger(device)), device)
                  for role, device in devices.items()}
-    wanted = [f"{kind}_{label}" for kind in ("offset", "edge")
-              for label in ["none"] + [role for role, *_ in STEPPED]]
+    wanted = [f"{kind}_{label}" for kind in ("offset", "edge") for label in ["none"] + list(devices)]
     offsets = run_ngspice(workdir, "clocked", clocked_deck(header_path.resolve(), netlist_path.resolve(),
                                                            devices), wanted)
     return combine(constants, offsets)

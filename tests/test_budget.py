@@ -65,6 +65,7 @@ def test_sizes_and_types_come_from_the_netlist():
     ("xdp_1 outp outp vdd vdd", "xdp_1 outp outp vdd vss"),
     ("xsp sourcep pbias vdd", "xsp sourcep pbias vss"),
     ("xsn sourcen", "xqn sourcen"),
+    ("w=16 l=1 ad=4.6", "w=16 l=1 nf=2 ad=4.6"),
     ("xxn outn outp vdd", "xxn outn outn vdd"),
     ("blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40", "blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20"),
     ("w=14 l=0.35", "w=14u l=0.35u"),
@@ -76,6 +77,19 @@ def test_a_garbled_or_changed_netlist_fails(old, new):
     assert old in CELLS
     with pytest.raises(BudgetError):
         budget.core_devices(CELLS.replace(old, new, 1))
+
+
+def test_a_preamplifier_without_load_sources_has_no_source_pair():
+    without = "\n".join(line for line in CELLS.splitlines() if not line.startswith(("xsn", "xsp")))
+    core = budget.core_devices(without)
+    assert "source" not in core and core["load"].w == 11.2
+    figures = {key: value for key, value in preamp_figures().items() if not key.startswith(("xsn", "xsp"))}
+    constants = {role: value for role, value in CONSTANTS.items() if role != "source"}
+    result = budget.combine(constants, figures, latch_figures())
+    assert "source_vth_mv" not in result and "gm_source_us" not in result
+    assert result["preamp_mv"] == pytest.approx(math.sqrt(sum(result[f"{name}_mv"] ** 2 for name in
+                                                 ("input_vth", "input_beta", "load_vth", "load_beta",
+                                                  "cross_vth", "cross_beta"))))
 
 
 def test_the_latch_copy_has_a_source_in_series_with_each_gate():
@@ -375,7 +389,7 @@ def test_fixtures_are_inlined_with_the_root(tmp_path):
 def test_the_decks_hold_the_project_fixtures():
     cells = budget.subcircuits(CELLS)
     preamp = budget.preamp_deck(Path("/h.spice"), Path("/n.spice"), cells["copsa_preamp"])
-    assert "xamp bl blb outp outn eq nbias tail_en pbias source_off vdd vss copsa_preamp" in preamp
+    assert "xamp bl blb outp outn eq nbias tail_en vdd vss copsa_preamp" in preamp
     assert "$ROOT" not in preamp and ".include /n.spice" in preamp
     assert "alter @m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = delvto_0 + -0.01" in preamp
     # every finger of a load is probed, and the totals add them

@@ -1,5 +1,10 @@
 Copsa preamplifier gain with the latch as load
 .include $ROOT/benches/fixtures/blocks.spice
+
+* differential test current into the outputs, for their capacitance
+.param acout=0
+iinjp 0 outp dc 0 ac {acout}
+iinjn 0 outn dc 0 ac {acout} 180
 .control
 save vdd outp outn bl blb sbl sblb
 let vddv = 0
@@ -13,6 +18,10 @@ let gain_dc_vv = 0
 let g0 = 0
 let cin_diff_ff = 0
 let cin_cm_ff = 0
+let cout_p_ff = 0
+let cout_n_ff = 0
+let gm_in_us = 0
+let gm_over_c_per_ns = 0
 let half = 0
 let vdv = 0
 let vds_margin_decision_v = 1
@@ -52,6 +61,7 @@ let vdsat2 = @m.xamp.xin2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let vds_margin_v = min(@m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[vds] - vdsat1, @m.xamp.xin2.msky130_fd_pr__nfet_g5v0d10v5[vds] - vdsat2)
 let outcm_v = (v(outp) + v(outn))/2
 let tail_ua = 1e6*@m.xamp.xtail.msky130_fd_pr__nfet_01v8[id]
+let gm_in_us = 1e6*@m.xamp.xin1.msky130_fd_pr__nfet_g5v0d10v5[gm]
 dc vdiff -1m 1m 1m
 let out = v(outp) - v(outn)
 let gain_dc_vv = (out[2] - out[0])/2m
@@ -69,6 +79,18 @@ let cin_diff_ff = 1e15*imag((v(sbl) - v(bl))/1k/v(bl))/(2*3.14159265*10meg)
 alter @vblb[acphase] = 0
 ac lin 1 10meg 10meg
 let cin_cm_ff = 1e15*imag((v(sbl) - v(bl))/1k/v(bl))/(2*3.14159265*10meg)
+
+* output capacitance in differential mode at 100 MHz, above the output pole, from the test current
+* with the bitlines' own sources silent
+alterparam acout = 1
+reset
+alter @vbl[acmag] = 0
+alter @vblb[acmag] = 0
+ac lin 1 100meg 100meg
+let cout_p_ff = 1e15*imag(1/v(outp))/(2*3.14159265*100meg)
+let cout_n_ff = -1e15*imag(1/v(outn))/(2*3.14159265*100meg)
+let gm_over_c_per_ns = 1e-9*gm_in_us*1e-6/(1e-15*max(cout_p_ff, cout_n_ff))
+alterparam acout = 0
 
 * equaliser on: clk low
 alter @vclk[pwl] = base_clk
@@ -123,6 +145,10 @@ echo "decision_ns = $&decision_ns"
 echo "outcm_v = $&outcm_v"
 echo "tail_ua = $&tail_ua"
 echo "tau_ns = $&tau_ns"
+echo "cout_p_ff = $&cout_p_ff"
+echo "cout_n_ff = $&cout_n_ff"
+echo "gm_in_us = $&gm_in_us"
+echo "gm_over_c_per_ns = $&gm_over_c_per_ns"
 echo "eq_kohm = $&eq_kohm"
 echo "cin_diff_ff = $&cin_diff_ff"
 echo "cin_cm_ff = $&cin_cm_ff"

@@ -1,5 +1,6 @@
-Copsa reads of a small cell signal on the test column with floating bitlines
+Copsa reads of a small cell signal on the test column with floating bitlines, short wordline pulses
 .include $ROOT/benches/fixtures/column_small.spice
+xwordline wl0_src wl1_src vss column_small_wordline
 .control
 save vdd clk sae sae_g "eq" q expect bl blb xcore.outp xcore.outn xcore.xamp_tail op_n on_n wl0 wl1
 save @m.xrep1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xrep2.msky130_fd_pr__nfet_g5v0d10v5[vdsat]

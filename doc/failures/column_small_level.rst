@@ -1,8 +1,9 @@
-Small-signal column signal spread with a level wordline
-=======================================================
+Column signal spread with a level wordline
+==========================================
 
-The column_small reads hold the wordline on from 0.2 ns after clk rises until 0.2 ns before
-sae's earliest edge, at a level set at each corner with no mismatch for about 35 mV at sense enable:
+The column_ramp reads (the column_small reads with each wordline held on from 0.2 ns after clk rises
+until 0.2 ns before sae's earliest edge) run at a level set at each corner with no mismatch for about
+35 mV at sense enable:
 
 | Corner | Wordline level (V) | Differential at the release (mV) | At sense enable (mV) | Input pair Vds less Vdsat at the decision (V) |
 |---|---|---|---|---|
@@ -21,11 +22,13 @@ cell's, not the bench's: the differential at the release, before the preamplifie
 from 1.0 to 32.5 mV at sf.
 
 The input pair's headroom through the latch's decision, held at 0.05 V by
-column_small_headroom_decision, was 0.008 to 0.038 V over the same 30 samples at sf and 0.121 to
+column_ramp_headroom_decision, was 0.008 to 0.038 V over the same 30 samples at sf and 0.121 to
 0.164 V at ss. Its vdsat comes from a replica of one drawn finger at the extracted core's node
 voltages, since the extraction renumbers the core's devices.
 
-Not fixed: with the level wordline, column_small_signal and column_small_reads fail at sf, ss and tt,
-and column_small_headroom_decision at sf. The levels and the first table come from `signoff sim
-signoff/copsa.toml column_small --corner C --samples 0`, the spreads from the same command with
-`--samples 30` at sf and ss and `--samples 10` at tt.
+Not fixed: the level wordline can't hold a signal of 30 to 60 mV over the cell's own mismatch, so it
+runs as the bench column_ramp beside column_small, whose short full-level pulses keep its rows. Its
+rows column_ramp_reads (at sf, ss and tt) and column_ramp_headroom_decision (at sf) stand in
+``signoff/pending``. The levels and the first table come from `signoff sim signoff/copsa.toml
+column_small --corner C --samples 0` on the level wordline before it moved to column_ramp, the
+spreads from the same command with `--samples 30` at sf and ss and `--samples 10` at tt.

@@ -1,9 +1,10 @@
 Offset source against the small-signal column's reads
 =====================================================
 
-The small-signal column bench must be able to fail: a read is made wrong by an offset at the
-preamplifier's input a little larger than the signal there. The run was made at sf, 1.62 V, -40 C,
-with no mismatch, on a copy of the column_small deck with the wordline level of the corner (0.689 V).
+The column bench with a ramping cell signal must be able to fail: a read is made wrong by an offset
+at the preamplifier's input a little larger than the signal there. The run was made at sf, 1.62 V,
+-40 C, with no mismatch, on a copy of the column deck with the level wordline of the corner
+(0.689 V), the deck that runs as column_ramp.
 
 A source between the bitline and the core's bl pin did not act on the reads. The precharge sits in
 the core, so while clk is low it sets the core's side of the source to vdd and the cell's side

@@ -593,20 +593,21 @@ def perturbed_latch(netlist_text, latch_cell):
     return "\n".join([f".param {defaults}", *lines[:start + 1], *body, *lines[end:]])
 
 
-def bisection_lines(label, read_time, after_reset=()):
+def bisection_lines(label, read_time, after_reset=(), low=f"{-SPAN:g}", high=f"{SPAN:g}", steps=STEPS,
+                    step="20p", decide=("let decision = v(on_n) - v(op_n)", "let dec = decision[length(decision) - 1]",
+                                        "if dec gt 0")):
+    """A bisection of vd between low and high; decide ends in the test that a read came out high."""
     return [
-        f"let lo = {-SPAN:g}",
-        f"let hi = {SPAN:g}",
+        f"let lo = {low}",
+        f"let hi = {high}",
         "let step = 0",
-        f"while step < {STEPS}",
+        f"while step < {steps}",
         "  let mid = (lo + hi)/2",
         "  alterparam vd = $&mid",
         "  reset",
         *[f"  {line}" for line in after_reset],
-        f"  tran 20p {read_time:g}",
-        "  let decision = v(on_n) - v(op_n)",
-        "  let dec = decision[length(decision) - 1]",
-        "  if dec gt 0",
+        f"  tran {step} {read_time:g}",
+        *[f"  {line}" for line in decide],
         "    let hi = mid",
         "  else",
         "    let lo = mid",
@@ -658,8 +659,8 @@ def latch_deck(header, netlist, latch_cell):
 
 # the budget
 
-def evaluate(env=None, workdir=None):
-    """Offset budget at the corner that env's SIGNOFF_* variables name; figures in mV, uA, uS, V/V."""
+def bench_environment(env=None, workdir=None):
+    """The SIGNOFF_* variables of a command bench (os.environ by default) and its work folder."""
     env = os.environ if env is None else env
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS"):
         if not env.get(key):
@@ -667,6 +668,12 @@ def evaluate(env=None, workdir=None):
     workdir = Path(workdir or env.get("SIGNOFF_DIR") or "")
     if not str(workdir) or not workdir.is_dir():
         raise BudgetError(f"no work folder {workdir}")
+    return env, workdir
+
+
+def evaluate(env=None, workdir=None):
+    """Offset budget at the corner that env's SIGNOFF_* variables name; figures in mV, uA, uS, V/V."""
+    env, workdir = bench_environment(env, workdir)
 
     # ngspice's start-up file (one thread, the PDK's compatibility mode) is signoff's, as for the model
     # bench's decks run in the same folder
@@ -797,11 +804,13 @@ def combine(constants, preamp, latch):
     return figures
 
 
-def main():
+def main(parts=(evaluate,), name="budget"):
+    figures = {}
     try:
-        figures = evaluate()
+        for part in parts:
+            figures.update(part())
     except BudgetError as error:
-        print(f"budget: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

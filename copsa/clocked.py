@@ -1,10 +1,11 @@
 import math
-import os
 import sys
 from pathlib import Path
 
-from copsa.budget import (FIXTURES, LATCH, OPTIONAL, PREAMP, BudgetError, ContinuousModels, Device, evaluate,
-                          expand, finger, group, pair_sigma, probe, read, run_ngspice, subcircuits)
+from copsa.budget import (FIXTURES, LATCH, OPTIONAL, PREAMP, BudgetError, ContinuousModels, Device,
+                          bench_environment, bisection_lines, evaluate, expand, finger, group, pair_sigma, probe, read,
+                          run_ngspice, subcircuits)
+from copsa.budget import main as budget_main
 
 # one device of each matched pair takes the threshold step: role, fixture instance, cell, device
 STEPPED = (
@@ -31,27 +32,10 @@ STEP_STEPS = 11
 
 
 def bisection(label, centre, span, steps, after_reset=()):
+    read_q = ("let qv = -1", f"meas tran qv find v(q) at={Q_AT:g}", "if qv gt half")
     return [
-        f"let lo = {centre} - {span:g}",
-        f"let hi = {centre} + {span:g}",
-        "let step = 0",
-        f"while step < {steps}",
-        "  let mid = (lo + hi)/2",
-        "  alterparam vd = $&mid",
-        "  reset",
-        *[f"  {line}" for line in after_reset],
-        f"  tran 50p {READ_TIME:g}",
-        "  let qv = -1",
-        f"  meas tran qv find v(q) at={Q_AT:g}",
-        "  if qv gt half",
-        "    let hi = mid",
-        "  else",
-        "    let lo = mid",
-        "  end",
-        "  let step = step + 1",
-        "end",
-        f"let offset_{label} = (lo + hi)/2",
-        f'echo "offset_{label} = $&offset_{label}"',
+        *bisection_lines(label, READ_TIME, after_reset, f"{centre} - {span:g}", f"{centre} + {span:g}", steps,
+                         "50p", read_q),
         f"let edge_{label} = abs(offset_{label} - ({centre})) gt {0.98 * span:g}",
         f'echo "edge_{label} = $&edge_{label}"',
     ]
@@ -125,13 +109,7 @@ def combine(constants, offsets):
 
 def clocked(env=None, workdir=None):
     """Each device type's clocked sensitivity times its pair sigma, at the corner that env names."""
-    env = os.environ if env is None else env
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS"):
-        if not env.get(key):
-            raise BudgetError(f"{key} is not set")
-    workdir = Path(workdir or env.get("SIGNOFF_DIR") or "")
-    if not str(workdir) or not workdir.is_dir():
-        raise BudgetError(f"no work folder {workdir}")
+    env, workdir = bench_environment(env, workdir)
     header_path, netlist_path = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
     cells = subcircuits(read(netlist_path), (PREAMP, LATCH))
     models = ContinuousModels(read(header_path))
@@ -145,15 +123,7 @@ def clocked(env=None, workdir=None):
 
 
 def main():
-    try:
-        figures = evaluate()
-        figures.update(clocked())
-    except BudgetError as error:
-        print(f"clocked: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return budget_main((evaluate, clocked), "clocked")
 
 
 if __name__ == "__main__":

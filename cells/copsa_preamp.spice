@@ -4,7 +4,8 @@
 xin1 outn bl tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
 xin2 outp blb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=10 as=12.5 pd=42 ps=63
 
-* diode loads, low threshold: W/L = 16 holds Vsg near 0.75 V at sf and -40 C; W*L = 7.8 um2, since
+* diode loads, low threshold: W/L = 16 for a Vsg of 0.88 V at sf and -40 C, which leaves the input pair
+* 0.07 V above Vdsat there; W*L = 7.8 um2, since
 * their mismatch is the largest share of the offset and a larger area slows the outputs
 xdn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.7 ad=3.25 as=3.25 pd=22.98 ps=22.98
 xdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.7 ad=3.25 as=3.25 pd=22.98 ps=22.98

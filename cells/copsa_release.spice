@@ -19,13 +19,13 @@ xeqn1 eq released eq_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xeqn2 eq_stack evaluate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 
 * tail enable
-* The same ramp, started by evaluate falling, so tail_en falls with clk and rises again 1.7 to 2.3 ns
+* The same ramp, started by evaluate falling, so tail_en falls with clk and rises again 1.8 (ff) to 2.5 ns
 * later. Its detector's pmos is low-threshold, which keeps that delay nearly flat over the corners.
 xtailinp evaluate_n evaluate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtailinn evaluate_n evaluate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtailreset ramp_tail evaluate_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
 xtailswitch ramp_tail evaluate_n sink_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
-xtailsource sink_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 5.6 uA: tail_en back 1.7 to 2.3 ns after clk falls, sized into an estimated 40 fF before the tail switch was drawn
+xtailsource sink_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 5.6 uA: tail_en back 1.8 to 2.5 ns after clk falls with the drawn switch and cancelling device as its load
 xtailcap vss ramp_tail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's
 xtaildetp tail_on ramp_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as the release's
 xtaildetn tail_on ramp_tail vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the release's

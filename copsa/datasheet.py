@@ -26,7 +26,7 @@ ELECTRICAL = [
      "schematic"),
     ("preamp_headroom", "input pair Vds less Vdsat", "operating point, 30 samples a corner", "schematic"),
     ("wakeup", "wake-up, pd release to first correct read", "both clk phases", EXTRACTED),
-    ("wakeup_nbias_at_ready", "nbias error when ready rises", "against its final value", EXTRACTED),
+    ("wakeup_nbias_at_ready", "nbias error when ready rises", "against the same clk phase a whole number of cycles later", EXTRACTED),
     ("powerdown_current", "power-down current, vdd pin", "ff, 1.98 V, 125 C, clk running", EXTRACTED),
     ("active_current", "supply current, vdd pin", "tt, 1.8 V, 27 C, alternating data at 100 MHz", EXTRACTED),
     ("offset_budget", "offset budget", "matched-pair expression at each corner",

@@ -27,17 +27,19 @@ decoupling capacitor biases the preamplifier from a 10 uA reference current.
                   | op_n  on_n
                   v       v
                  copsa_srlatch ---> q            (force holds q low)
-  clk, sae, pd, bias_ok --> copsa_wake --> pre_n, eq, sae_g, force, pd_bias, ready
+  clk, sae, pd, bias_ok --> copsa_wake --> pre_n, evaluate, sae_g, force, pd_bias, ready
+  evaluate, nbias, pd_bias --> copsa_release --> eq, tail_en (to copsa_preamp)
 ```
 
 | Block | Contents |
 |---|---|
 | copsa_precharge | two PMOS precharge devices and a PMOS equaliser on pre_n |
-| copsa_preamp | thick-oxide NMOS input pair (40 um by 1 um), low-threshold PMOS diode loads and cross-coupled pair, NMOS tail, native NMOS output equaliser |
+| copsa_preamp | thick-oxide NMOS input pair (40 um by 1 um), low-threshold PMOS diode loads and cross-coupled pair, NMOS tail with a switch on tail_en in its source, native NMOS output equaliser |
 | copsa_latch | StrongARM latch with a low-threshold input pair, L = 0.35 um throughout |
 | copsa_srlatch | set-reset latch whose set and reset exclude each other, with a force input that holds q low |
 | copsa_bias | NMOS mirror from iref, MOS decoupling capacitor, power-down switches and the bias_ok detector |
-| copsa_wake | synthesised SystemVerilog sequencer on kit standard cells (clock block, release synchroniser, count, sense-enable gate, precharge and equaliser drivers) |
+| copsa_release | ramps on currents mirrored from nbias that release the output equaliser 0.9 to 1.5 ns after clk rises and turn the tail off from clk's fall until 1.8 to 2.5 ns later |
+| copsa_wake | synthesised SystemVerilog sequencer on kit standard cells (clock block, release synchroniser, count, sense-enable gate, precharge driver) |
 
 ## Pins
 
@@ -46,10 +48,10 @@ decoupling capacitor biases the preamplifier from a 10 uA reference current.
 | vdd, vss | supply | macro supply, 1.62 to 1.98 V |
 | bl, blb | analog | bitlines of the column, precharged to vdd while clk is low |
 | clk | input | read clock; low precharges, high evaluates; may keep running in power-down |
-| sae | input | sense enable; rises 3.7 ns after clk rises and falls with clk |
+| sae | input | sense enable; rises 3.4 to 4.0 ns after clk rises (3.7 ns nominal) and falls with clk |
 | pd | input | power-down, active high, asynchronous to clk |
 | iref | analog input | 10 uA reference current sunk by the macro |
-| q | output | read data, held from one read to the next; low while ready is low |
+| q | output | read data, valid from 1.5 ns after clk falls until sae next rises; low while ready is low |
 | ready | output | high once the wake-up sequence has finished; every wordline must stay low while ready is low |
 
 q is 1 when blb is pulled below bl.
@@ -62,29 +64,32 @@ q is 1 when blb is pulled below bl.
 | junction temperature | -40 | 27 | 125 | C |
 | reference current iref | | 10 | | uA |
 | clk frequency | | 100 | 100 | MHz |
-| clk high time | 5 | | | ns |
-| sae rise after clk rise (t_sae) | 3.7 | | | ns |
-| wordline window after clk rise | 0.2 | | 3.5 | ns |
+| clk high time | 4.6 | | | ns |
+| clk low time | 4.5 | | | ns |
+| sae rise after clk rise (t_sae) | 3.4 | 3.7 | 4.0 | ns |
+| wordline window after clk rise | 0.2 | | t_sae - 0.2 | ns |
 | load on q | | one flip-flop input and 10 fF | | |
 
 ## Read timing
 
 ```
-               0               1.6                3.5            5.0 ns
-                 0.2                                3.7
+               0                1.0 to 1.5        3.4 to 4.0      5.0 ns
+                 0.2                                            6.5
 clk       _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________
 pre_n     _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________   precharge while low
-eq        ~~~~~~~~~~~~~~~~~~~~~\_________________________________/~~~~~~~~~~~~~~   released 1.2 to 2.5 ns after clk
-wordline  _______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____________________________
-sae       __________________________________________/~~~~~~~~~~~~\______________
+eq        ~~~~~~~~~~~~~~~~~~~~\_________________________________/~~~~~~~~~~~~~~~   released by copsa_release
+wordline  _______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________________________   low 0.2 ns before sae
+sae       __________________________________________/~~~~~~~~~~~\______________
 bl - blb  -------.................................===============---------------   ramps while the wordline is high
-q         ============================================XXXXXX####################   new data within the sense delay
+q         ===================================================XXXXXX#############   valid 1.5 ns after clk falls
 ```
 
 The precharge and the output equaliser act while clk is low. The differential that the cell
 develops ramps over the wordline window, and the latch decides on the rise of sae_g (sae gated by
-ready), 3.7 ns after clk rises. q changes within the sense delay below and holds until the next
-decision. While ready is low q is held low and sae_g stays low.
+ready), 3.4 to 4.0 ns after clk rises. q is valid from 1.5 ns after clk falls until sae next rises. A
+read that the latch has not decided when sae falls with clk leaves q at its last value; the least clk
+high time of 4.6 ns leaves the latch time to decide a 10 mV read at ss with sae at its latest edge.
+While ready is low q is held low and sae_g stays low.
 
 ## Power-down and wake-up
 
@@ -119,9 +124,8 @@ layouts, the schematic blocks, or the real-number model.
 ## Offset
 
 The offset is found by bisection of clocked reads on the bitline differential, to 0.05 mV, with
-the differential ramped over the wordline window and q read 1.2 ns after sae. Its mean is the
-offset with no mismatch; at ss, -40 C it is mostly decision time, since a read of a few millivolts
-has not decided when q is read.
+the differential ramped from 0.2 ns after clk rises until 0.2 ns before sae's earliest edge, sae at
+that edge, and q read 1.5 ns after clk falls. Its mean is the offset with no mismatch.
 
 @table offset
 
@@ -151,7 +155,7 @@ differential reads a 0.
 
 The probability that one read of a bitline differential returns the wrong data, from the model:
 the offset's normal distribution (mean and sigma of the model's corner) and the decision time
-against the 1.2 ns between sae and the end of the read.
+against the time from sae_g's rise to its fall with clk.
 
 @table error
 
@@ -168,10 +172,10 @@ preamplifier's gain.
 
 ## Layout
 
-copsa_core (precharge, preamplifier and latch) is drawn: 20.86 um by 75.02 um, 1565 um2, DRC clean in
+copsa_core (precharge, preamplifier and latch) is drawn: 20.86 um by 80.25 um, 1674 um2, DRC clean in
 KLayout's deck and Magic's full rules, LVS clean against the schematic. The preamplifier's input
 pair is common centroid (ABBA over BAAB), the diode loads and cross-coupled pair share one matched
-array, and the latch is mirrored about the vertical axis. The bias mirror, output latch and
-sequencer are not drawn in this release.
+array, and the latch is mirrored about the vertical axis. The bias mirror, the output latch,
+copsa_release and the sequencer are not drawn in this release.
 
 ![copsa_core layout](copsa_core_layout.png)

@@ -156,9 +156,9 @@ latch's share on the drawn core is about 10% larger than printed.
 Results
 -------
 
-``signoff sim`` of the bench at each corner, one run each, on the work tree after commit 24b77da.
-Figures in mV are referred to the bitlines, except the latch terms marked as at the latch's own
-input.
+``make clocked`` runs this bench inside the clocked one at each corner, one run each, on the work tree
+of commit 3a2b713, whose cells and budget code are those of the release. Figures in mV are referred
+to the bitlines, except the latch terms marked as at the latch's own input.
 
 .. list-table::
    :header-rows: 1
@@ -176,53 +176,53 @@ input.
      - 1.83
      - 1.83
    * - input_beta_mv
-     - 0.13
-     - 0.11
+     - 0.12
+     - 0.10
      - 0.16
-     - 0.11
-     - 0.17
+     - 0.10
+     - 0.16
    * - load_vth_mv
-     - 1.88
-     - 1.90
-     - 1.90
+     - 1.89
+     - 1.91
+     - 1.91
      - 1.99
-     - 1.82
+     - 1.83
    * - load_beta_mv
-     - 0.35
-     - 0.29
+     - 0.34
+     - 0.28
+     - 0.43
+     - 0.28
      - 0.44
-     - 0.29
-     - 0.45
    * - cross_vth_mv
-     - 1.63
      - 1.64
      - 1.65
+     - 1.66
      - 1.72
-     - 1.58
+     - 1.59
    * - cross_beta_mv
-     - 0.30
-     - 0.25
+     - 0.29
+     - 0.24
+     - 0.37
+     - 0.24
      - 0.38
-     - 0.25
-     - 0.39
    * - preamp_mv
      - 3.13
      - 3.14
      - 3.18
      - 3.23
-     - 3.09
+     - 3.10
    * - latch_in_mv (latch input)
      - 3.51
      - 3.49
-     - 3.55
+     - 3.56
      - 3.49
      - 3.55
    * - latch_regen_n_mv (latch input)
-     - 1.09
-     - 0.27
-     - 2.52
-     - 0.32
-     - 2.43
+     - 1.11
+     - 0.28
+     - 2.58
+     - 0.33
+     - 2.50
    * - latch_regen_p_mv (latch input)
      - 0.04
      - 0.02
@@ -230,59 +230,59 @@ input.
      - 0.03
      - 0.12
    * - latch_mv (latch input)
-     - 3.67
+     - 3.68
      - 3.50
-     - 4.36
+     - 4.39
      - 3.51
-     - 4.31
+     - 4.35
    * - k_regen_n
-     - -0.38
-     - -0.09
-     - -0.88
-     - -0.11
-     - -0.85
+     - -0.39
+     - -0.10
+     - -0.90
+     - -0.12
+     - -0.87
    * - k_regen_p
-     - -0.006
-     - -0.003
-     - -0.022
-     - -0.004
-     - -0.016
+     - -0.01
+     - -0.00
+     - -0.02
+     - -0.00
+     - -0.02
    * - gain_tsae_vv
-     - 4.07
-     - 4.41
-     - 3.44
-     - 2.78
-     - 3.36
+     - 4.01
+     - 4.26
+     - 3.23
+     - 3.42
+     - 3.20
    * - latch_referred_mv
-     - 0.90
-     - 0.79
-     - 1.27
-     - 1.26
-     - 1.28
+     - 0.92
+     - 0.82
+     - 1.36
+     - 1.03
+     - 1.36
+   * - offset_sigma_mv
+     - 3.26
+     - 3.24
+     - 3.46
+     - 3.38
+     - 3.38
    * - gm_in_us
-     - 539
-     - 670
-     - 421
-     - 628
-     - 431
+     - 510
+     - 631
+     - 398
+     - 600
+     - 406
    * - gm_load_us
-     - 184
-     - 232
-     - 146
-     - 228
-     - 143
-   * - gm_cross_us
+     - 175
+     - 219
      - 138
-     - 173
-     - 110
-     - 170
-     - 107
-   * - **offset_sigma_mv**
-     - **3.26**
-     - **3.24**
-     - **3.42**
-     - **3.47**
-     - **3.35**
+     - 217
+     - 135
+   * - gm_cross_us
+     - 131
+     - 164
+     - 104
+     - 162
+     - 101
 
 The NMOS regeneration pair counts at ff and fs, where the inputs sit at 1.53 to 1.58 V, and hardly at
 ss and sf, where they sit at 0.73 to 0.78 V and the input pair sets the decision. The PMOS pair
@@ -313,6 +313,126 @@ mismatch on (``make latch300``: 300 samples at ff, the corner of the largest sim
 
 The samples vary threshold only, and the budget's threshold term lies 2.5% under their sigma, well
 inside its confidence interval. The mean is within 1.4 standard errors of zero.
+
+Clocked sensitivities
+---------------------
+
+The expression refers each pair by its DC operating point. The clocked bench (``copsa/clocked.py``,
+``make clocked``, outside CI) measures instead how far one pair's threshold mismatch moves the
+offset of clocked reads: at the corner's nominal draw it bisects the offset on the schematic sense
+path as the offset bench does, with q read 1.5 ns after clk falls, once as it is and once with the
+threshold of every finger of one device of the pair raised by 10 mV (``alter`` of delvto). The shift
+over 10 mV is that pair's clocked sensitivity k, and k times the pair's sigma(dVth) is its term,
+summed in quadrature. It prints beside the expression, which stays the row ``offset_budget``. A
+corner takes about 110 s of CPU, 8 bisections of 12 or 11 clocked reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - k, input pair (xin1)
+     - 1.42
+     - 1.25
+     - 1.53
+     - 1.28
+     - 1.53
+   * - k, diode load (xdn)
+     - 0.43
+     - 0.40
+     - 0.45
+     - 0.45
+     - 0.42
+   * - k, cross-coupled (xxn)
+     - 0.31
+     - 0.30
+     - 0.32
+     - 0.33
+     - 0.30
+   * - k, latch input (xinp)
+     - 0.26
+     - 0.22
+     - 0.33
+     - 0.28
+     - 0.33
+   * - k, latch NMOS (xnp)
+     - 0.09
+     - 0.02
+     - 0.27
+     - 0.03
+     - 0.26
+   * - k, latch PMOS (xpp)
+     - 0.00
+     - 0.00
+     - 0.01
+     - 0.00
+     - 0.01
+   * - input pair (mV)
+     - 2.60
+     - 2.29
+     - 2.80
+     - 2.35
+     - 2.81
+   * - diode loads (mV)
+     - 2.34
+     - 2.22
+     - 2.45
+     - 2.48
+     - 2.30
+   * - cross-coupled pair (mV)
+     - 1.95
+     - 1.90
+     - 2.02
+     - 2.10
+     - 1.91
+   * - latch input pair (mV)
+     - 0.91
+     - 0.75
+     - 1.14
+     - 0.99
+     - 1.14
+   * - latch NMOS pair (mV)
+     - 0.26
+     - 0.07
+     - 0.77
+     - 0.09
+     - 0.72
+   * - latch PMOS pair (mV)
+     - 0.01
+     - 0.01
+     - 0.04
+     - 0.01
+     - 0.04
+   * - clocked total (mV)
+     - 4.11
+     - 3.79
+     - 4.45
+     - 4.13
+     - 4.33
+   * - matched-pair expression (mV)
+     - 3.26
+     - 3.24
+     - 3.46
+     - 3.38
+     - 3.38
+   * - offset bench, 30 samples (mV)
+     - 4.22
+     - 3.85
+     - 4.63
+     - 4.19
+     - 4.47
+
+The last row is the offset bench's sigma on the extracted core over the 30 samples of CI (the whole run
+of commit 3a2b713). The clocked total lies within 0.2 mV of it at every corner, where
+the expression lies 0.6 to 1.2 mV under it. The difference is in the preamplifier, not the latch:
+the input pair refers with k = 1.25 to 1.53 instead of 1, and the loads with 1.2 to 1.3 times
+gm/gm_in, because their mismatch acts as a step from the equaliser's release while the bitline
+signal only ramps in. The latch's clocked terms (0.75 to 1.4 mV together) agree with its share in the
+expression (latch_referred_mv).
 
 Against the simulated offset
 ----------------------------

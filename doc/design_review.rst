@@ -5,13 +5,15 @@ The plan was reviewed before any circuit was designed, by readings that worked c
 through it and recomputed its budgets. A second reading of the plan added S1 to S3. The review of
 the first landing (commit 761d3ec) and of the plan for the drawn core added F1, F2 and P1 to P5. C1,
 K1 and L1 were found while the core was drawn, and K2 when the synthesised sequencer replaced its
-stand-in. The review of the landed design (commit ab41851) added M1 to M5 and D1 to D4, and the review
-of the margin revision's plan added Q1 to Q5. The same review found two cases sound, and they were left as they were:
-reads of plus and minus 300 mV in the cycle before moved the offset at tt by under 0.1 mV, and
-after a full-swing read at fs the bitlines were 0.00 mV apart at the next clk rise (both on commit
-761d3ec). Each finding below is part of the design, and the last column names the bench or row
-that covers it. A row marked pending in that column is listed in ``signoff/pending`` and is not
-covered yet.
+stand-in. The review of the landed design (commit ab41851) added M1 to M5 and D1 to D4, and the
+review of the margin revision's plan added Q1 to Q5. The same review found two cases sound, and they
+were left as they were: reads of plus and minus 300 mV in the cycle before moved the offset at tt by
+under 0.1 mV, and after a full-swing read at fs the bitlines were 0.00 mV apart at the next clk rise
+(both on commit 761d3ec). The review of the margin revision's first landing (commit 2323e0b) added
+N1 to N9, and the review of the gain-bandwidth revision's plan G1 to G5, whose fixes were tried in
+one attempt that was not landed (note on the current-source loads and neutralisation). Each finding
+below is part of the design, and the last column names the bench or row that covers it. A row marked
+pending in that column is listed in ``signoff/pending`` and is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -303,10 +305,122 @@ covered yet.
      - The sequencer's flow uses a die of 50 by 50 um, wider than the core.
      - Minor
      - Part of drawing the whole macro, not built yet.
-     - pending
+     - pending (``sequencer_die_width``)
    * - Q5
      - CI at 1795 s against 30 minutes; the small-signal column bench alone could add 900 s of CPU.
      - Minor
      - The column bench reads two values a sample in one transient of about 8.3 s of CPU. The whole
        run of commit b3794a9 still took 1870 s, 70 s over the aim.
      - the CI time in the README (pending)
+   * - N1
+     - Every corner, nominal draw: a 10 mV threshold step on one device, bisected on the clocked
+       path, moves the offset 1.28 to 1.53 V per V for the input pair and 1.2 to 1.3 times gm/gm_in
+       for the loads, so the transient budget is 4.1 to 4.5 mV against the expression's 3.3 to 3.5
+       mV; doc/budget.rst put the gap down to the latch.
+     - Major
+     - The clocked bench prints each pair's clocked sensitivity and their total beside the
+       expression, which stays the row; doc/budget.rst says which term is which. At about 110 s of
+       CPU a corner it is a make target with its run recorded, not a CI bench.
+     - ``make clocked`` (doc/budget.rst, Clocked sensitivities)
+   * - N2
+     - ff and fs: each preamplifier output carries 131 and 134 fF, gm_in/C is 3.0 per ns and the
+       time constant 2.6 ns against a 2.4 ns window; the gain at sae's earliest edge is 2.69 at
+       worst.
+     - Major
+     - The gain bench prints each output's capacitance, gm_in, gm_in/C and the time constant. Load
+       current sources with a retuned K were drawn and simulated on their extraction and gave no
+       more gain at sae (note on the current-source loads and neutralisation); not landed.
+     - gain bench; pending (``gain_tsae_every_corner``, ``core_gain_tsae``,
+       ``load_current_sources``)
+   * - N3
+     - tt: the 8 um tail switch drops the tail from 75.3 to 69.9 uA, about 0.1 of the gain at sae on
+       the drawn core at ff; pending gave sae's move as the cause.
+     - Major
+     - The tail at 75 uA came with the load sources and was not landed; pending gives the time
+       constant as the cause.
+     - gain bench's tail_ua; pending
+   * - N4
+     - tt, 100 MHz: 149.3 uA, of which copsa_release 15.4 uA, more than the plan's few uA; no row
+       holds it.
+     - Major
+     - Block currents taken from ammeters in a copy of the active deck, for the landed design and
+       for the attempt with load sources (27.3 uA in copsa_release there, note on the current-source
+       loads). The active bench does not yet print them itself.
+     - pending (``active_current_aim``)
+   * - N5
+     - sf, floating column, no mismatch: sae_g's rise drops the outputs' common mode 95 to 106 mV
+       and leaves the input pair 22 mV above Vdsat.
+     - Major
+     - The column bench with ramping cell signal prints the least headroom through the decision,
+       held at 0.05 V by its own row. The load sources that raise the common mode were not landed.
+     - ``column_ramp_headroom_decision`` (pending at sf), ``preamp_headroom_decision`` (pending)
+   * - N6
+     - sf: column_small's 0.15 ns wordline develops 94.6 mV before the release, and 20 or 40 mV of
+       offset against the read can't make it fail.
+     - Major
+     - column_ramp holds each wordline across the read window at a level set per corner for about 35
+       mV at sae, prints the differential at the release and at sae, and a recorded run with a
+       source against the read turns both reads wrong at 60 mV (note on the offset source). Its
+       level near the access device's threshold lets the cell's own mismatch spread the signal from
+       1 to 44 mV, so column_small keeps its pulses and rows beside it.
+     - ``column_ramp_reads`` (pending), ``column_small_reads``, ``column_small_signal``
+   * - N7
+     - Every corner, clk high: the bitline load in differential mode is 242 to 432 fF a line, mostly
+       the input pair's Cgd times the gain.
+     - Major
+     - MIM neutralising capacitors were drawn and extracted as the kit's device; 129 fF at ff but
+       178 to 410 fF at sf, where the pair is near triode, and about 15 fF more on each output. Not
+       landed.
+     - gain bench's cin_diff_ff; pending (``bitline_neutralisation``)
+   * - N8
+     - ss, 100 MHz, clk high 4.0 ns with sae at 3.7 ns: every read of a 1 is wrong; no least clk
+       high or low time is stated.
+     - Major
+     - The least times are stated from runs at ss and sf with sae at its latest edge: 4.6 ns high
+       (4.5 ns reads a 10 mV 1 wrong at ss) and 4.5 ns low, and the clock bench reads plus and minus
+       10 and 35 mV there. The 4.5 ns aim for the high time is missed.
+     - ``clock_width_reads``; pending (``clock_width_aim``)
+   * - N9
+     - Datasheet against the ports, stale figures in pending, doc/model.rst and doc/budget.rst,
+       wakeup_nbias_at_ready's description, row Q4 pending with no pending row, signoff's table
+       labelling every row of the models configuration as schematic.
+     - Minor
+     - Pending's figures and doc/budget.rst's tables from runs of this design, the description
+       corrected, Q4 and the table label listed in pending (the latter as a tool row). The datasheet
+       and doc/model.rst's table are not regenerated.
+     - pending (``datasheet_margin_revision``, ``models_table_label``)
+   * - G1
+     - sf, 35 mV read: with the diode's gm/Id falling at K = 0.4 and half the current in sources,
+       the input pair goes into triode.
+     - Blocker
+     - The attempt kept K at 4/7 and the loads at a lower density; 0.059 V of decision headroom at
+       sf on its schematic. Not landed.
+     - note on the current-source loads and neutralisation
+   * - G2
+     - ff: a thick-oxide dummy as the neutralising device couples twice the Cgd it cancels, and its
+       channel forms at the cold corners.
+     - Major
+     - MIM capacitors in the attempt, with Magic extracting a drawn MIM as the kit's device (checked
+       on a single 2.1 um capacitor with its plates swapped and resized, both failing LVS). Not
+       landed.
+     - note on the current-source loads and neutralisation
+   * - G3
+     - tt: the additions of the revision put the supply current at about 164 uA.
+     - Major
+     - Measured at 163.9 uA on the attempt's extraction with the tail off from the latch's decision,
+       so the attempt was not landed.
+     - ``active_current``; pending
+   * - G4
+     - ss, 4.5 ns low phase: with the sources on as the tail returns, the outputs slew on half the
+       tail current and are late for the release.
+     - Major
+     - The attempt returned the sources 0.9 ns after the tail and read plus and minus 10 and 35 mV
+       right at 4.5 ns high and low at ss and sf. Not landed.
+     - note on the current-source loads and neutralisation
+   * - G5
+     - A switch on the sources' gates kicks pbias about 0.2 V a cycle; bias_ok and the 1% rows watch
+       nbias only.
+     - Major
+     - The attempt switched the sources in their drains with a charge-cancelling device on pbias
+       (0.12% in steady state) and made bias_ok wait for pbias. Not landed.
+     - note on the current-source loads and neutralisation

@@ -107,10 +107,17 @@ if attempt eq 2
   tran 1n 4.1u 0 1n
   let out = v(outp) - v(outn)
   let input = v(dbl) - v(sbl)
+  let t_up = -1
+  let t_down = -1
   meas tran t_up when out=0 rise=1 td=0.1u
   meas tran t_down when out=0 fall=1 td=2.1u
 end
 
+* a failed measurement keeps its old value, so a trip point still missing here fails the run
+if t_up lt 0 or t_down lt 0
+  echo "error: no trip point on the slow sweep"
+  quit 1
+end
 meas tran trip_up find input at=t_up
 meas tran trip_down find input at=t_down
 let trip_up_mv = 1000*trip_up

@@ -427,7 +427,7 @@ corner takes about 110 s of CPU, 8 bisections of 12 or 11 clocked reads.
      - 4.47
 
 The last row is the offset bench's sigma on the extracted core over the 30 samples of CI (the whole run
-of commit 3a2b713). The clocked total lies within 0.2 mV of it at every corner, where
+of commit dd768b1, whose figures equal those of 3a2b713). The clocked total lies within 0.2 mV of it at every corner, where
 the expression lies 0.6 to 1.2 mV under it. The difference is in the preamplifier, not the latch:
 the input pair refers with k = 1.25 to 1.53 instead of 1, and the loads with 1.2 to 1.3 times
 gm/gm_in, because their mismatch acts as a step from the equaliser's release while the bitline

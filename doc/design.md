@@ -133,7 +133,7 @@ the gain reached by sae's earliest edge on the extracted core alone from benches
 planted fault, a cross-coupled load gate strapped to its own drain in a patch of the layout script,
 must fail LVS.
 
-In the whole .ci/run of commit 3a2b713 the core's own configuration passed DRC in both decks, LVS and the
+In the whole .ci/run of commit dd768b1 the core's own configuration passed DRC in both decks, LVS and the
 extraction, and caught its layout fault. core_gain_tsae gave 2.92 V/V at ff against at least 3,
 since sae moved to the earliest edge of its window (3.11 at 3.7 ns on commit 4373174), and it stands
 in `signoff/pending`.
@@ -170,7 +170,7 @@ cell 1, which holds a 0, is read in the third. The two read wordlines come from 
 | sf | 0.153 |
 | fs | 0.12 |
 
-Over the 30 samples of each corner in the whole .ci/run of commit 3a2b713 every read was right, and the lesser
+Over the 30 samples of each corner in the whole .ci/run of commit dd768b1 every read was right, and the lesser
 differential of the two reads at sense enable ranged as follows:
 
 | Corner | dv_mv (mV) |

@@ -196,4 +196,6 @@ from the loads: their current sources and the kick's cancellation are the next a
 300 samples at ff on the work tree of commit b3794a9 (`signoff sim signoff/copsa.toml offset --corner
 ff --samples 300 -j 8`) gave 4.36 mV with a mean of -0.01 mV, against 4.52 mV on the shortened kit
 chain: the ten groups of 30 ranged from 3.18 to 5.45 mV, two of them over 5 mV, so the aim of 4.0 mV
-stays unmet at ff. The other corners were not run at 300 samples on this design.
+stays unmet at ff. On the work tree of commit 5bd268f, the same design with the benches' CPU cut, 300
+samples gave 3.95 mV at tt, 3.57 mV at ss, 3.88 mV at sf and 4.22 mV at fs, two groups of 30 over 5 mV
+at fs, so the aim is met at tt, ss and sf and missed at ff and fs.

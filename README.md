@@ -89,10 +89,8 @@ the extracted core.
 | offset_budget, matched-pair expression | 5 mV | 3.46 mV (3.24 to 3.46) | ff |
 | model_delay_agreement, model against the extracted core | 15% | 8.38% (2.58 to 8.38) | ff |
 | sequencer_bench, sequencer_reset, sequencer_route | 0 | 0 | Icarus, stock flow |
-| sequencer_setup_slow, sequencer_hold_slow | 0 ns | 0.050 ns, 0.588 ns | ss, 1.60 V, -40 C Liberty, 5% derate |
-| sequencer_setup_fast, sequencer_hold_fast | 0 ns | 0.343 ns, 0.105 ns | ff, 1.95 V, -40 C Liberty, 5% derate |
-| offset_sigma_stretch (gates nothing) | 3 mV | 4.63 mV, missed | ff |
-| sense_delay_stretch (gates nothing) | 1 ns | 1.16 ns, missed | ss, -40 C |
+| sequencer setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.050 ns (setup, slow) | ss, 1.60 V, -40 C |
+| offset_sigma_stretch, sense_delay_stretch (gate nothing) | 3 mV, 1 ns | 4.63 mV, 1.16 ns, missed | ff; ss, -40 C |
 
 The project's own rows:
 
@@ -102,10 +100,8 @@ The project's own rows:
 | preamp_headroom_decision, the same while the latch decides | 0.05 V | 0.025 V, missed (29 of 150) | sf |
 | preamp_no_latch, hysteresis on the nominal draw | 0.5 mV | 0.117 mV | ff |
 | wakeup_reads_after_ready, wakeup_ready_after_falling_edge | 0, 1 | 0, 1 | every corner |
-| wakeup_nbias_at_ready, against the same clk phase later | 1% | 0.42% | ff |
-| wakeup_bitlines_settled | 5 mV | 0.11 mV | fs |
-| active_reads | 0 | 0 | tt |
-| active_current_aim | 145 uA | 149.3 uA, missed | tt |
+| wakeup_nbias_at_ready, wakeup_bitlines_settled | 1%, 5 mV | 0.42% (ff), 0.11 mV (fs) | |
+| active_reads, active_current_aim | 0, 145 uA | 0, 149.3 uA, missed | tt |
 | nbias_gated_tail, release_steady, fifth cycle against static | 1% | 0.24%, 0.49% | fs, ss |
 | release_window, release to sae's earliest edge | 1.6 ns | 1.86 ns | ss |
 | gain_tsae_every_corner, extracted core | 3 V/V | 2.69 V/V, missed (56 of 150) | fs |
@@ -138,16 +134,22 @@ ramped until 0.2 ns before sae's earliest edge, on the extracted core; the relea
 the supply after clk, and the window runs from there to sae's earliest edge. Output C, gm_in/C, the
 time constant and the bitline loads (ac at 10 MHz through 1 kOhm, column included) come from the gain
 bench on the schematic blocks with the core's extracted wire loads. At ff and fs the time constant is
-longer than the window, so the gain at sae misses 3 there. Most of the differential bitline load is
-the input pair's gate-drain capacitance times the gain. doc/design.md describes the column benches
-and the crossings.
+longer than the window, so the gain at sae misses 3 there. doc/design.md describes the column
+benches and the crossings.
 
 ## Offset
 
 A 30-sample sigma scatters by about 13%, so the design aims at 4.0 mV or less at 300 samples at every
-corner. At ff, 300 samples on the work tree of commit b3794a9 (this design) gave 4.36 mV, with two
-groups of 30 in ten over 5 mV; the other corners were not run at 300 samples on this design, and the
-aim stands in `signoff/pending`.
+corner (`make offset300`, outside CI, about 4,000 to 4,700 s of CPU a corner):
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| sigma of 300 samples (mV) | 3.95 | 3.57 | 4.36, missed | 3.88 | 4.22, missed |
+| groups of 30 (mV) | 2.89 to 4.83 | 2.61 to 4.35 | 3.18 to 5.45 | 2.79 to 4.75 | 3.08 to 5.30 |
+
+ff ran on the work tree of commit b3794a9 (the same design), the others on that of commit 5bd268f.
+Two groups of 30 in ten exceed 5 mV at ff and at fs, where the gain at sae is least, and the aim stands
+in `signoff/pending` there.
 
 The `budget` bench (row offset_budget) evaluates the matched-pair expression of "CMOS voltage
 amplifiers", section 3.1.4, at each corner's operating point, with the kit's own matching
@@ -171,12 +173,11 @@ step from the equaliser's release while the bitline signal only ramps in (doc/bu
 
 ## Sense-path model
 
-model/copsa_sense_model.sv is a real-number SystemVerilog model of copsa_core with its output latch
-(doc/model.rst): an offset with a mean and a sigma, a first-order preamplifier released by eq, and a
-latch delay of t0 + tau_l ln(V1/|v|) for a preamplifier output v at the rise of sae_g. The `model`
-bench fits it at each corner on the extracted core in the same run, compares its sense delay with the
-transistors' at 2 to 200 mV (row model_delay_agreement) and prints the read-error probability. It
-holds no noise estimate yet.
+model/copsa_sense_model.sv (doc/model.rst) models copsa_core with its output latch: an offset with a
+mean and a sigma, a first-order preamplifier released by eq, and a latch delay of t0 + tau_l ln(V1/|v|).
+The `model` bench fits it at each corner on the extracted core, compares its sense delay with the
+transistors' at 2 to 200 mV (model_delay_agreement) and prints the read-error probability, with no
+noise estimate yet.
 
 ## Layout
 
@@ -185,9 +186,9 @@ script that draws each device from its layers, and written to build/gds/copsa_co
 It measures 20.86 by 80.25 um (1674 um2), mirror-symmetric about its vertical axis, with a
 common-centroid input pair (ABBA over BAAB) and one matched array for the diode loads and the
 cross-coupled pair. signoff/copsa_core.toml judges its DRC in KLayout's deck and Magic's full rules,
-its LVS, its extraction and the row core_gain_tsae. Its planted fault, a cross-coupled load gate
-strapped to its own drain in a patch of the layout script, must fail LVS. The bias, the output
-latch, copsa_release and the sequencer are not drawn yet.
+its LVS, its extraction, the row core_gain_tsae and its planted fault (a load gate strapped to its
+drain, which LVS must catch). The bias, the output latch, copsa_release and the sequencer are not
+drawn yet.
 
 ![copsa_core layout](doc/copsa_core_layout.png)
 

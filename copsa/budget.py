@@ -438,6 +438,12 @@ def run_ngspice(workdir, name, text, wanted):
     return figures
 
 
+def deck(title, header, netlist, fixture, control):
+    """A deck of the kit header, the run's netlist, a fixture of benches/budget and a control block."""
+    return "\n".join([title, f".include {header}", f".include {netlist}", expand(FIXTURES / fixture),
+                      *control, ".endc", ".end", ""])
+
+
 def probe(cell_instance, device):
     return f"@m.{cell_instance}.{device.name}.msky130_fd_pr__{device.model}"
 
@@ -537,15 +543,7 @@ def preamp_deck(header, netlist, preamp_cell):
             f'echo "ost_{label} = $&ost_{label}"',
             f"wrdata static_{label}.txt v(outp) v(outn)",
         ]
-    control += [".endc", ".end"]
-    return "\n".join([
-        "Copsa offset budget: preamplifier operating point and gain at t_sae",
-        f".include {header}",
-        f".include {netlist}",
-        expand(FIXTURES / "sense_blocks.spice"),
-        *control,
-        "",
-    ])
+    return deck("Copsa offset budget: preamplifier operating point and gain at t_sae", header, netlist, "sense_blocks.spice", control)
 
 
 # each latch device under test and the global parameter of the source in series with its gate
@@ -646,15 +644,7 @@ def latch_deck(header, netlist, latch_cell):
             control += bisection_lines(label, read_time, mobility)
         else:
             control += bisection_lines(label, read_time)
-    control += [".endc", ".end"]
-    return "\n".join([
-        "Copsa offset budget: latch alone, input offset with one device perturbed at a time",
-        f".include {header}",
-        f".include {netlist}",
-        expand(FIXTURES / "latch_alone.spice"),
-        *control,
-        "",
-    ])
+    return deck("Copsa offset budget: latch alone, input offset with one device perturbed at a time", header, netlist, "latch_alone.spice", control)
 
 
 # the budget

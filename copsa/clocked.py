@@ -2,8 +2,8 @@ import math
 import sys
 from pathlib import Path
 
-from copsa.budget import (FIXTURES, LATCH, OPTIONAL, PREAMP, BudgetError, ContinuousModels, Device,
-                          bench_environment, bisection_lines, evaluate, expand, finger, group, pair_sigma, probe, read,
+from copsa.budget import (LATCH, OPTIONAL, PREAMP, BudgetError, ContinuousModels, Device,
+                          bench_environment, bisection_lines, deck, evaluate, finger, group, pair_sigma, probe, read,
                           run_ngspice, subcircuits)
 from copsa.budget import main as budget_main
 
@@ -67,15 +67,7 @@ def clocked_deck(header, netlist, devices):
         alters = [f"alter {text} = delvto_{role}_{index} + {STEP:g}"
                   for index, text in enumerate(finger_probes(instance, devices[role]))]
         control += bisection(role, "offset_none", STEP_SPAN, STEP_STEPS, alters)
-    control += [".endc", ".end"]
-    return "\n".join([
-        "Copsa clocked offset sensitivities: a threshold step on one device, bisected on the sense path",
-        f".include {header}",
-        f".include {netlist}",
-        expand(FIXTURES / "sense_blocks.spice"),
-        *control,
-        "",
-    ])
+    return deck("Copsa clocked offset sensitivities: a threshold step on one device, bisected on the sense path", header, netlist, "sense_blocks.spice", control)
 
 
 def stepped_devices(cells):

@@ -11,9 +11,10 @@ were left as they were: reads of plus and minus 300 mV in the cycle before moved
 under 0.1 mV, and after a full-swing read at fs the bitlines were 0.00 mV apart at the next clk rise
 (both on commit 761d3ec). The review of the margin revision's first landing (commit 2323e0b) added
 N1 to N9, and the review of the gain-bandwidth revision's plan G1 to G5, whose fixes were tried in
-one attempt that was not landed (note on the current-source loads and neutralisation). Each finding
-below is part of the design, and the last column names the bench or row that covers it. A row marked
-pending in that column is listed in ``signoff/pending`` and is not covered yet.
+one attempt that was not landed (note on the current-source loads and neutralisation). A reading
+of the datasheet against the benches' conditions added U1. Each finding below is part of the
+design, and the last column names the bench or row that covers it. A row marked pending in that
+column is listed in ``signoff/pending`` and is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +425,9 @@ pending in that column is listed in ``signoff/pending`` and is not covered yet.
      - The attempt switched the sources in their drains with a charge-cancelling device on pbias
        (0.12% in steady state) and made bias_ok wait for pbias. Not landed.
      - note on the current-source loads and neutralisation
+   * - U1
+     - Datasheet: wake-up measured at two pd phases only; pd at power-up, iref's range, the offset
+       mean and power-down bitlines unstated.
+     - Minor
+     - Conditions stated in the datasheet and README.
+     - the conditions of ``wakeup`` and ``powerdown_current``

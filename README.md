@@ -42,8 +42,8 @@ charge of the tail's gate. The latch's pairs are at L = 0.35 um. Block details a
 | bl, blb | analog | bitlines of the column, precharged to vdd |
 | clk | input | read clock; low precharges, high evaluates; may run during power-down |
 | sae | input | sense enable; rises 3.4 to 4.0 ns after clk rises (3.7 ns nominal) and falls with clk |
-| pd | input | power-down, active high, asynchronous to clk |
-| iref | analog input | 10 uA reference current sunk by the macro, not drawn from vdd |
+| pd | input | power-down, active high, asynchronous to clk; the sequencer's only reset, so high while vdd ramps up and until iref is present; while it is high the bitlines float or are held at vdd |
+| iref | analog input | 10 uA reference current sunk by the macro, not drawn from vdd; the figures hold at 10 uA, other values are not characterised, and ready does not rise while iref is under bias_ok's trip, up to 7.2 uA |
 | q | output | read data, valid from 1.5 ns after clk falls until sae next rises; low while ready is low; 1 when blb is pulled below bl |
 | ready | output | high once the wake-up has finished; every wordline must stay low while ready is low |
 
@@ -58,7 +58,10 @@ The least clk times come from reads of plus and minus 10 and 35 mV at ss and sf 
 latest edge (row clock_width_reads); at a 4.5 ns high time a 10 mV read of a 1 at ss is wrong. A read
 that the latch has not decided when sae falls leaves q at its last value. ready rises on the sixth clk
 falling edge after both the release of pd and bias_ok (two synchroniser stages and a count of four),
-so the first read that it allows has a whole high phase.
+so the first read that it allows has a whole high phase. bias_ok rises asynchronously to clk, so a
+phase of pd other than the wake-up row's (0.3 ns before or after a clk rise) can add up to one clk
+period, and the wake-up time grows with clk's period. With pd low at power-up the sequencer's
+flip-flops can come up in the woken state, with ready high while nbias and the bitlines still rise.
 
 ## Results
 
@@ -83,8 +86,8 @@ the extracted core.
 | sense_delay, sae to q at 35 mV, extracted core | 1.5 ns | 1.16 ns (1.03 at 125 C) | ss, -40 C |
 | preamp_gain, schematic | 5 to 15 V/V | 6.47 to 10.42 V/V | sf, ss |
 | preamp_hysteresis, schematic | 0.5 mV | 0.125 mV | ff |
-| wakeup | 150 ns | 84.7 ns | ss |
-| powerdown_current | 2 uA | 1.43 uA | ff |
+| wakeup, 100 MHz, pd released 0.3 ns before or after a clk rise | 150 ns | 84.7 ns | ss |
+| powerdown_current, clk running, bitlines floating | 2 uA | 1.43 uA | ff |
 | active_current | 160 uA | 149.3 uA | tt |
 | offset_budget, matched-pair expression | 5 mV | 3.46 mV (3.24 to 3.46) | ff |
 | model_delay_agreement, model against the extracted core | 15% | 8.38% (2.58 to 8.38) | ff |

@@ -49,8 +49,8 @@ decoupling capacitor biases the preamplifier from a 10 uA reference current.
 | bl, blb | analog | bitlines of the column, precharged to vdd while clk is low |
 | clk | input | read clock; low precharges, high evaluates; may keep running in power-down |
 | sae | input | sense enable; rises 3.4 to 4.0 ns after clk rises (3.7 ns nominal) and falls with clk |
-| pd | input | power-down, active high, asynchronous to clk |
-| iref | analog input | 10 uA reference current sunk by the macro |
+| pd | input | power-down, active high, asynchronous to clk; the sequencer's only reset, so it must be high while vdd ramps up and until iref is present |
+| iref | analog input | 10 uA reference current sunk by the macro; ready does not rise while iref is under bias_ok's trip, up to 7.2 uA |
 | q | output | read data, valid from 1.5 ns after clk falls until sae next rises; low while ready is low |
 | ready | output | high once the wake-up sequence has finished; every wordline must stay low while ready is low |
 
@@ -69,6 +69,10 @@ q is 1 when blb is pulled below bl.
 | sae rise after clk rise (t_sae) | 3.4 | 3.7 | 4.0 | ns |
 | wordline window after clk rise | 0.2 | | t_sae - 0.2 | ns |
 | load on q | | one flip-flop input and 10 fF | | |
+
+Every figure of this datasheet is at iref = 10 uA; other values of iref are not characterised.
+bias_ok trips at 1.8 to 7.2 uA over the fourteen combinations of supply, temperature and process
+that were run, and while iref is under its trip ready never rises.
 
 ## Read timing
 
@@ -101,6 +105,18 @@ count of N = 4 more falling edges lets nbias settle to within 1% and the bitline
 then rises just after a clk falling edge, with sae low, so the first read that it allows has a
 whole high phase. Once ready is high, no flip-flop of the sequencer toggles.
 
+The wake-up row is measured at 100 MHz with pd released 0.3 ns before or after a clk rise. bias_ok
+rises asynchronously to clk, and ready waits for the sixth clk falling edge after it, so another
+phase of pd can add up to one clk period, and the wake-up time grows with clk's period.
+
+pd is the sequencer's only reset. It must be high while vdd ramps up and until iref is present;
+with pd low at power-up the sequencer's flip-flops can come up in the woken state, with ready high
+while nbias and the bitlines are still rising.
+
+In power-down the bitlines must float or be held at vdd. The power-down current row is measured with
+them floating. Held at 0 V from outside the macro, the off precharge devices leak from vdd, and the
+current exceeds that row's limit at ff, 1.98 V, 125 C.
+
 ## Electrical characteristics
 
 @run
@@ -125,7 +141,7 @@ layouts, the schematic blocks, or the real-number model.
 
 The offset is found by bisection of clocked reads on the bitline differential, to 0.05 mV, with
 the differential ramped from 0.2 ns after clk rises until 0.2 ns before sae's earliest edge, sae at
-that edge, and q read 1.5 ns after clk falls. Its mean is the offset with no mismatch.
+that edge, and q read 1.5 ns after clk falls. Its mean is that of the 30 samples.
 
 @table offset
 

@@ -50,8 +50,8 @@ decoupling capacitor biases the preamplifier from a 10 uA reference current.
 | bl, blb | analog | bitlines of the column, precharged to vdd while clk is low |
 | clk | input | read clock; low precharges, high evaluates; may keep running in power-down |
 | sae | input | sense enable; rises 3.4 to 4.0 ns after clk rises (3.7 ns nominal) and falls with clk |
-| pd | input | power-down, active high, asynchronous to clk |
-| iref | analog input | 10 uA reference current sunk by the macro |
+| pd | input | power-down, active high, asynchronous to clk; the sequencer's only reset, so it must be high while vdd ramps up and until iref is present |
+| iref | analog input | 10 uA reference current sunk by the macro; ready does not rise while iref is under bias_ok's trip, up to 7.2 uA |
 | q | output | read data, valid from 1.5 ns after clk falls until sae next rises; low while ready is low |
 | ready | output | high once the wake-up sequence has finished; every wordline must stay low while ready is low |
 
@@ -70,6 +70,10 @@ q is 1 when blb is pulled below bl.
 | sae rise after clk rise (t_sae) | 3.4 | 3.7 | 4.0 | ns |
 | wordline window after clk rise | 0.2 | | t_sae - 0.2 | ns |
 | load on q | | one flip-flop input and 10 fF | | |
+
+Every figure of this datasheet is at iref = 10 uA; other values of iref are not characterised.
+bias_ok trips at 1.8 to 7.2 uA over the fourteen combinations of supply, temperature and process
+that were run, and while iref is under its trip ready never rises.
 
 ## Read timing
 
@@ -102,6 +106,18 @@ count of N = 4 more falling edges lets nbias settle to within 1% and the bitline
 then rises just after a clk falling edge, with sae low, so the first read that it allows has a
 whole high phase. Once ready is high, no flip-flop of the sequencer toggles.
 
+The wake-up row is measured at 100 MHz with pd released 0.3 ns before or after a clk rise. bias_ok
+rises asynchronously to clk, and ready waits for the sixth clk falling edge after it, so another
+phase of pd can add up to one clk period, and the wake-up time grows with clk's period.
+
+pd is the sequencer's only reset. It must be high while vdd ramps up and until iref is present;
+with pd low at power-up the sequencer's flip-flops can come up in the woken state, with ready high
+while nbias and the bitlines are still rising.
+
+In power-down the bitlines must float or be held at vdd. The power-down current row is measured with
+them floating. Held at 0 V from outside the macro, the off precharge devices leak from vdd, and the
+current exceeds that row's limit at ff, 1.98 V, 125 C.
+
 ## Electrical characteristics
 
 Figures from the whole .ci/run of commit dd768b1 (26 December 2026, signoff 1.6c).
@@ -130,9 +146,9 @@ layouts, the schematic blocks, or the real-number model.
 | preamplifier differential gain | operating point, 30 samples a corner | 6.47 | 9.1 | 10.4 | at least 5, at most 15 | V/V | schematic |
 | preamplifier hysteresis | DC trip points up and down, 30 samples a corner | 0.0786 | 0.101 | 0.125 | at most 0.5 | mV | schematic |
 | input pair Vds less Vdsat | operating point, 30 samples a corner | 0.0685 | 0.336 | 0.604 | at least 0.05 | V | schematic |
-| wake-up, pd release to first correct read | both clk phases | 84.4 | 84.5 | 84.7 | at most 150 | ns | extracted core |
+| wake-up, pd release to first correct read | 100 MHz, pd released 0.3 ns before or after a clk rise | 84.4 | 84.5 | 84.7 | at most 150 | ns | extracted core |
 | nbias error when ready rises | against the same clk phase a whole number of cycles later | 0.173 | 0.28 | 0.419 | at most 1 | % | extracted core |
-| power-down current, vdd pin | ff, 1.98 V, 125 C, clk running | 1.43 |  | 1.43 | at most 2 | uA | extracted core |
+| power-down current, vdd pin | ff, 1.98 V, 125 C, clk running, bitlines floating | 1.43 |  | 1.43 | at most 2 | uA | extracted core |
 | supply current, vdd pin | tt, 1.8 V, 27 C, alternating data at 100 MHz | 149 | 149 | 149 | at most 160 | uA | extracted core |
 | offset budget | matched-pair expression at each corner | 3.24 | 3.26 | 3.46 | at most 5 | mV | expression at the schematic operating point |
 | model against transistors, sense delay | 2 to 200 mV, both polarities | 2.58 | 2.58 | 8.38 | at most 15 | % | model and extracted core |
@@ -141,7 +157,7 @@ layouts, the schematic blocks, or the real-number model.
 
 The offset is found by bisection of clocked reads on the bitline differential, to 0.05 mV, with
 the differential ramped from 0.2 ns after clk rises until 0.2 ns before sae's earliest edge, sae at
-that edge, and q read 1.5 ns after clk falls. Its mean is the offset with no mismatch.
+that edge, and q read 1.5 ns after clk falls. Its mean is that of the 30 samples.
 
 | Corner | Samples | Mean (mV) | Sigma (mV) | Least (mV) | Greatest (mV) | Budget (mV) | Budget against sigma (%) |
 |---|---|---|---|---|---|---|---|

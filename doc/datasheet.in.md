@@ -50,7 +50,7 @@ decoupling capacitor biases the preamplifier from a 10 uA reference current.
 | clk | input | read clock; low precharges, high evaluates; may keep running in power-down |
 | sae | input | sense enable; rises 3.4 to 4.0 ns after clk rises (3.7 ns nominal) and falls with clk |
 | pd | input | power-down, active high, asynchronous to clk; the sequencer's only reset, so it must be high while vdd ramps up and until iref is present |
-| iref | analog input | 10 uA reference current sunk by the macro; ready does not rise while iref is under bias_ok's trip, up to 7.2 uA |
+| iref | analog input | 10 uA reference current sunk by the macro; see the operating conditions |
 | q | output | read data, valid from 1.5 ns after clk falls until sae next rises; low while ready is low |
 | ready | output | high once the wake-up sequence has finished; every wordline must stay low while ready is low |
 
